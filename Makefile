@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# Makefile -- builds the Revmac column views and runs its checks
+# ----------------------------------------------------------------------------
+PYTHON    ?= python3
+STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+BUILD     := build
+CORNER    ?= tt_1p20V_27C
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup cosim logic tables test signoff check column sim clean
+
+all: setup cosim logic
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# ---------------------------------------------------------------- logic in ngspice
+cosim: $(BUILD)/cosim/revmac_ctrl.vvp benches/cosim/revmac_ctrl_cosim.spice
+
+$(BUILD)/cosim/revmac_ctrl.vvp: rtl/revmac_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+benches/cosim/revmac_ctrl_cosim.spice: benches/cosim/make_cosim.py revmac/ports.py
+	$(PYTHON) $<
+
+# ---------------------------------------------------------------- logic as kit cells
+logic: $(BUILD)/logic/revmac_ctrl_cells.spice
+
+$(BUILD)/logic/stdcell.lib:
+	mkdir -p $(@D)
+	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+
+$(BUILD)/logic/cells_bb.v: tools/kit_blackboxes.py
+	mkdir -p $(@D)
+	$(PYTHON) $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+$(BUILD)/logic/revmac_ctrl.yosys.spice: rtl/revmac_ctrl.sv rtl/synth.ys $(BUILD)/logic/stdcell.lib $(BUILD)/logic/cells_bb.v
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log rtl/synth.ys
+
+$(BUILD)/logic/revmac_ctrl_cells.spice: tools/logic_spice.py $(BUILD)/logic/revmac_ctrl.yosys.spice revmac/ports.py
+	$(PYTHON) $< $(BUILD)/logic/revmac_ctrl.yosys.spice $@
+
+# ---------------------------------------------------------------- sizing tables
+tables:
+	$(PYTHON) tools/gmid.py build
+
+# ---------------------------------------------------------------- checks
+test: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+
+column: all
+	signoff sim signoff/revmac.toml column --corner $(CORNER) --samples 0
+
+sim: all
+	signoff sim signoff/revmac.toml $(BENCH) --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf $(BUILD)

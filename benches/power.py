@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# power.py -- active power at one operation per microsecond
+# ----------------------------------------------------------------------------
+"""The whole column with the logic as kit cells runs three operations back
+to back. active_power_uw is the mean power drawn from VDD and VREF over
+those three microseconds."""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from revmac import column, spice  # noqa: E402
+from revmac.column import PERIOD_NS  # noqa: E402
+
+WEIGHTS = 0x5A3C
+PATTERNS = [0xF0F3, 0x0FFF, 0x5A3C]
+FIRST_START_NS = 1250.0
+OPERATION_NS = 8 * PERIOD_NS
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+
+    stim = column.Stimulus()
+    stim.set("pd", 0, 1)
+    stim.set("pd", 50.0, 0)
+    stim.set("rst_n", 0, 0)
+    stim.set("rst_n", 60.0, 1)
+    stim.set_word("trim", 4, 0, 8)
+    stim.set("start", FIRST_START_NS - PERIOD_NS / 2, 1)
+    for index, word in enumerate(PATTERNS):
+        stim.set_word("x", 16, FIRST_START_NS + index * OPERATION_NS - PERIOD_NS / 2, word)
+    end = FIRST_START_NS + len(PATTERNS) * OPERATION_NS
+    stim.set("start", end - OPERATION_NS + PERIOD_NS / 2, 0)
+
+    saves = ["i(vdd)", "i(vrefsrc)", "v(done)"] + [f"v(code{bit})" for bit in range(5)]
+    control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata supply.txt {' '.join(saves)}"
+    text = column.deck("power: three operations, logic as kit cells", header, netlist, stim,
+                       end + PERIOD_NS, weights=WEIGHTS, logic="cells", saves=saves,
+                       control=control)
+    spice.run(text, workdir / "power", "power")
+    waves = column.read_columns(workdir / "power" / "supply.txt")
+
+    codes = column.codes_at_done(waves, vdd)
+    if len(codes) != len(PATTERNS):
+        raise RuntimeError(f"{len(codes)} conversions ended, {len(PATTERNS)} expected")
+    for index, (_, code) in enumerate(codes):
+        print(f"code_{index} = {code}")
+
+    time = waves["time"]
+    window = (time >= FIRST_START_NS * 1e-9) & (time <= end * 1e-9)
+    span = time[window][-1] - time[window][0]
+    vdd_uw = -np.trapz(waves["i(vdd)"][window], time[window]) / span * vdd * 1e6
+    vref_uw = -np.trapz(waves["i(vrefsrc)"][window], time[window]) / span * vref * 1e6
+    print(f"vdd_power_uw = {vdd_uw:.3f}")
+    print(f"vref_power_uw = {vref_uw:.3f}")
+    print(f"active_power_uw = {vdd_uw + vref_uw:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, RuntimeError, KeyError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

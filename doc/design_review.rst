@@ -1,0 +1,118 @@
+Revmac design review
+====================
+
+1 Findings
+----------
+
+The plan was reviewed before design work by readers who had only the
+requirements and the plan, and a second set of cases was read later against
+the plan and the specification. The table below gives each failing case, its
+severity, the fix and the run or test that shows it. A run named here is a
+bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - With 8u 4u 2u 1u 1u per side every SAR threshold fell on a whole
+       level, so level 16 had no code and every level met a comparison with
+       no margin.
+     - high
+     - An offset capacitor of 7.5u on each side samples ground. Side P's
+       switches to VREF after the sample, which puts the 31 thresholds at
+       half levels from -7.5 to 22.5 (code = level + 8).
+     - ``column`` at every corner (17 levels).
+   * - R2
+     - IL returned to VREF on the edge that opened CDAC P, and CDAC P first
+       met OUT on the edge of the N sample.
+     - high
+     - Both CDACs track OUT during reset, IL returns at the rising edge of
+       cycle 4, and every phase output of ``revmac_ctrl`` is registered.
+     - ``column`` and ``transfer``.
+   * - R3
+     - Bottom-plate sampling carries OUT into the top plates, so an
+       NMOS-input comparator decided below its input window at ss.
+     - medium
+     - PMOS-input StrongARM with VCMP at 0.27 V, which keeps the close
+       decisions between 0.1 V and 0.45 V.
+     - ``offset`` and ``column`` at ss_1p08V_m40C.
+   * - R4
+     - A weight read during compute lifted the low node of a W = 0 cell and
+       drained its floating plate.
+     - medium
+     - Reads and writes wait until no operation runs (one request is held
+       over). The gate NMOS of each cell is minimum width with L = 0.3 um.
+     - ``column`` at ff_1p32V_85C. The logic bench is not built yet.
+   * - R5
+     - DONE marked only a changed code.
+     - medium
+     - DONE pulses for one cycle after every result.
+     - ``column`` (equal codes back to back in runs A and B are each
+       counted at a DONE pulse).
+   * - R6
+     - Power-down and READY relied on a clock that power-down may stop.
+     - high
+     - PD and RST_N clear the sequencer and READY at once, with release
+       synchronised to CLK. Always-on gates hold WL low, IL at VREF and
+       the comparator clock off while PD is high.
+     - ``standby``. The Icarus reset test is not built yet.
+   * - R7
+     - The output swing binds at 1.08 V and 85 C, not at the cold corner.
+     - high
+     - VCM is a tap of a VREF string (0.26 V at every corner) and the OTA
+       keeps both cascode stacks saturated from 0.26 V to 0.81 V.
+     - ``transfer`` at fs_1p08V_85C.
+   * - R8
+     - The sign-off run did not fit its time.
+     - high
+     - Weights are initial conditions in the column bench, the standby
+       bench writes them, power-down current has its own short bench, and
+       planted faults aim at short benches.
+     - CI run time, recorded in the closing note of each change.
+   * - R9
+     - A trim inside the StrongARM could not hold its step over corners.
+     - high
+     - A 4-bit capacitive trim on the comparator inputs, switched from
+       VREF, 0.14 LSB a step.
+     - ``offset`` (trim_range) at every corner.
+   * - R10
+     - The decode error budget did not close.
+     - medium
+     - INL is held to 0.10 LSB at every corner by design and CDAC mismatch
+       is counted.
+     - ``transfer`` at every corner.
+   * - R11
+     - The power-down budget was too small for the logic's leakage.
+     - medium
+     - A PMOS header removes the logic's supply in power-down.
+     - ``leakage`` at ff_1p32V_85C.
+   * - R12
+     - Wake-up was budgeted on the 5% start-up row, which does not make the
+       first code correct.
+     - medium
+     - The bias, VCM and VCMP settle within 1 mV 0.5 us after release, and
+       READY is set from the wake bench.
+     - ``wake`` and ``startup`` at ss_1p08V_m40C.
+   * - S1
+     - On wake-up the logic came up unreset with its isolation already
+       open, so a WL enable from an undefined flip-flop could overwrite a
+       weight.
+     - high
+     - Two always-on flip-flops, cleared by PD and clocked by CLK, hold
+       the logic in reset and the isolation gates closed for two CLK edges
+       after PD falls, by which time the gated rail is up.
+     - ``standby``, with the logic in d_cosim. A wake-up with the logic as
+       kit cells on its gated rail is not run yet.
+   * - S2
+     - The phase-margin bench left the weights open, and all weights 1
+       hides the least stable state (all weights 0, feedback factor 0.83).
+     - medium
+     - The loop-gain bench runs all weights 0 and all weights 1 at three
+       output levels and prints the lowest margin as pm_deg.
+     - ``loopgain`` at every corner.

@@ -1,0 +1,90 @@
+Revmac design notes
+===================
+
+Each entry records a failure met while the column was designed, its cause and
+the fix that was made.
+
+1 Circuits
+----------
+
+1.1 SAR codes stuck at 0 and 31
+   The first whole-column run decoded every level to 0 except the last
+   (31). The top plates did not move when the SAR register changed, because
+   the DAC bit buffers in ``revmac_analog`` drove nets named ``dac4_a``
+   while the CDAC read ``dac_a4``, which floated. The CDAC instance now
+   reads the buffer outputs, and level 0 decodes to code 8.
+
+1.2 Gate NMOS of the compute switch
+   The plan asked for L of 0.3 um or more on the bit cell's gate NMOS to cut
+   the leakage of a floating plate. In the kit's models the threshold falls
+   with length at this width (0.375 V at 0.13 um, 0.24 V at 0.3 um), so at
+   ff 1.32 V 85 C the 0.3 um device leaked 2.66 nA against 0.35 nA at
+   0.13 um (``benches/dev/bitcell_leak.sp``). The gate NMOS is 0.15/0.13 um.
+
+1.3 Floating W = 0 plates at the fast corner
+   A W = 0 plate drifts towards VDD (1.07 V at ff 1.32 V 85 C) through the
+   junction of the gate PMOS, whose well is at VDD. Each row with X = 1 and
+   W = 0 then loses about 0.01 LSB between IL falling and the P sample, so
+   fifteen such rows would take 0.15 LSB against a budget of 0.05 LSB. This
+   is still open. The column bench at ff 1.32 V 85 C has four such rows in
+   run A.
+
+1.4 Power-down clamp on LINE
+   A clamp NMOS from LINE to ground in power-down leaked 4 nA at ff 85 C even
+   at minimum width and L of 0.5 um, about 0.08 LSB over 190 ns. It was
+   removed, and the line pin now leaks 11 pA.
+
+1.5 Bias core without its diode
+   A netlist slip left the PMOS mirror of the constant-gm core without its
+   diode, so the mirror gate floated. A 1.5 to 1 current imbalance showed it.
+
+1.6 Start-up leg current
+   The first start-up leg (PMOS 0.15/10 um with its gate on PD) drew 0.58 uA
+   while the core ran. It is now a PD switch in series with a long PMOS gated
+   by vbn, about 0.13 uA.
+
+1.7 Booster headroom
+   The input pair of the OTA's gain booster ran below 0.1 V of VSD with wide
+   devices. The pair now has its well on VDD and a narrow width, which gave
+   14 dB more gain.
+
+2 Benches and tools
+-------------------
+
+2.1 d_cosim with Icarus
+   A module port wider than 32 bits hangs ngspice in its first time step
+   with ``simulation="ivlng"``, and vector bits map to nodes most
+   significant first, in the order of the port declarations. Every port of
+   ``revmac_ctrl`` is 16 bits or less, and ``benches/cosim/make_cosim.py``
+   writes the node lists in that order.
+
+2.2 Operating point of the compute phase
+   With the reset switch open, the line, the CDAC N top plates and the W = 0
+   plates have no DC path, so the loop-gain operating point failed. The bench
+   gives every node 1 Tohm to ground and sets OUT's level through a 1 Gohm
+   leg. The bit-cell latches then settled at their metastable point, so
+   all-0 and all-1 weights gave the same margin. The weights are now held
+   through the write path (every WL on, write driver at the weight).
+
+2.3 Reversed current injection
+   For a one-way loop a reversed current source moves the Tian and the
+   Middlebrook result together, so their cross-check cannot catch it (a loop
+   of 39.2 dB read as 41 dB). The extraction now also requires the node
+   impedance of the current run to be positive real at the lowest frequency.
+
+2.4 Transient step of the whole column
+   ngspice caps its internal step at the print step when no maximum is
+   given, so ``tran 0.2n`` forced 5,000 points per microsecond and a 10 us
+   run took 16 minutes. The decks use ``tran 1n ... 0 5n``, which is 2.3
+   times faster with the same codes.
+
+2.5 Kit-cell port order in Yosys
+   ``write_spice`` guessed the port order of kit cells that it had no module
+   for. ``tools/kit_blackboxes.py`` declares each kit cell in the order of its
+   SPICE subcircuit.
+
+2.6 Bench counting
+   The first write and read bench printed zero bit errors while its
+   comparisons could not run, because the threshold vector was not saved.
+   The bench now counts right answers, so a comparison that cannot run shows
+   as an error.

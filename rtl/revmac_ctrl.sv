@@ -1,0 +1,234 @@
+// ----------------------------------------------------------------------------
+// revmac_ctrl.sv -- phase sequencer, SAR register and weight access
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module revmac_ctrl #(
+    parameter int WAKE_CYCLES = 4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic        start,
+    input  logic [15:0] x,
+    input  logic [3:0]  waddr,
+    input  logic        wdata,
+    input  logic        we,
+    input  logic        re,
+    input  logic        dec,
+    input  logic        sense,
+
+    output logic        rst,
+    output logic        smpn,
+    output logic        smpp,
+    output logic        cmpen,
+    output logic [4:0]  dac,
+    output logic [15:0] sel,
+    output logic [15:0] wle,
+    output logic        wen,
+    output logic        wbit,
+    output logic        pchb,
+    output logic        sae,
+    output logic        rdata,
+    output logic [4:0]  code,
+    output logic        done,
+    output logic        ready
+);
+
+    // ------------------------------------------------------------ reset release
+    // PD and RST_N clear everything at once; their release is taken on CLK.
+    logic clear_n;
+    logic [1:0] release_sync;
+
+    assign clear_n = rst_n & ~pd;
+
+    always_ff @(posedge clk or negedge clear_n)
+        if (!clear_n) release_sync <= 2'b00;
+        else          release_sync <= {release_sync[0], 1'b1};
+
+    logic run_n;
+    assign run_n = release_sync[1];
+
+    // ------------------------------------------------------------ ready counter
+    localparam int WAKE_BITS = $clog2(WAKE_CYCLES + 1);
+    logic [WAKE_BITS-1:0] wake_count;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            wake_count <= '0;
+            ready      <= 1'b0;
+        end else if (!ready) begin
+            if (wake_count == WAKE_BITS'(WAKE_CYCLES - 1)) ready <= 1'b1;
+            wake_count <= wake_count + 1'b1;
+        end
+
+    // ------------------------------------------------------------ half-cycle marker
+    // low_half is 1 while CLK is low, rebuilt from a posedge and a negedge toggle
+    // so that the clock reaches only clock pins.
+    logic toggle_rise, toggle_fall, low_half;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) toggle_rise <= 1'b0;
+        else        toggle_rise <= ~toggle_rise;
+
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) toggle_fall <= 1'b0;
+        else        toggle_fall <= toggle_rise;
+
+    assign low_half = ~(toggle_rise ^ toggle_fall);
+
+    // ------------------------------------------------------------ phase sequencer
+    // phase counts cycles 0 to 7 of an operation while busy is set. Every phase
+    // output is registered from the next state, so none can glitch.
+    logic        busy, busy_next;
+    logic [2:0]  phase, phase_next;
+    logic [15:0] x_held;
+    logic        begin_op;
+
+    assign begin_op = ready && start && (!busy || phase == 3'd7);
+
+    always_comb begin
+        busy_next  = busy && phase != 3'd7;
+        phase_next = phase + 3'd1;
+        if (begin_op) begin
+            busy_next  = 1'b1;
+            phase_next = 3'd0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            busy   <= 1'b0;
+            phase  <= 3'd0;
+            x_held <= '0;
+        end else begin
+            busy  <= busy_next;
+            phase <= busy_next ? phase_next : 3'd0;
+            if (begin_op) x_held <= x;
+        end
+
+    // ------------------------------------------------------------ SAR register
+    logic [4:0] trial;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            dac   <= 5'b10000;
+            trial <= 5'b10000;
+            code  <= 5'd0;
+            done  <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (busy && phase == 3'd0) begin
+                dac   <= 5'b10000;
+                trial <= 5'b10000;
+            end else if (busy && phase >= 3'd3) begin
+                // dec high: the level lies above the trial threshold, so the bit stays
+                dac   <= (dec ? dac : dac & ~trial) | (trial >> 1);
+                trial <= trial >> 1;
+                if (phase == 3'd7) begin
+                    code <= dec ? dac : dac & ~trial;
+                    done <= 1'b1;
+                end
+            end
+        end
+
+    // ------------------------------------------------------------ sampling and reset
+    // Both CDACs track while idle and in cycle 0. The OTA reset is closed while
+    // idle and in the high half of cycle 0.
+    logic reset_window, reset_fall;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            smpn         <= 1'b1;
+            smpp         <= 1'b1;
+            cmpen        <= 1'b0;
+            reset_window <= 1'b1;
+        end else begin
+            smpn         <= !busy_next || phase_next == 3'd0;
+            smpp         <= !busy_next || phase_next <= 3'd2;
+            cmpen        <= busy_next && phase_next >= 3'd3;
+            reset_window <= !busy_next || phase_next == 3'd0;
+        end
+
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) reset_fall <= 1'b0;
+        else        reset_fall <= busy && phase == 3'd0;
+
+    assign rst = reset_window & ~reset_fall;
+
+    // ------------------------------------------------------------ input lines
+    // IL falls at the falling edge of cycle 1 and returns at the rising edge of cycle 4.
+    logic line_rise_window, line_fall_window;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) line_rise_window <= 1'b0;
+        else        line_rise_window <= busy_next && phase_next >= 3'd1 && phase_next <= 3'd3;
+
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) line_fall_window <= 1'b0;
+        else        line_fall_window <= busy && phase >= 3'd1 && phase <= 3'd3;
+
+    assign sel = (line_rise_window & line_fall_window) ? x_held : 16'h0000;
+
+    // ------------------------------------------------------------ weight access
+    // An access waits while an operation runs, one deep. The bit lines precharge
+    // in the high half of the access cycle; WL and the write or sense act in its
+    // low half, and the read bit is taken at the next rising edge.
+    logic       pend_valid, pend_write, pend_data;
+    logic [3:0] pend_addr;
+    logic       acc_valid, acc_write, acc_data;
+    logic [3:0] acc_addr;
+    logic       take_new, take_pend, access_now;
+
+    assign take_pend = pend_valid && !busy_next;
+    assign take_new  = (we || re) && ready && !busy_next && !pend_valid;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            pend_valid <= 1'b0;
+            pend_write <= 1'b0;
+            pend_data  <= 1'b0;
+            pend_addr  <= '0;
+        end else begin
+            if (take_pend) pend_valid <= 1'b0;
+            if ((we || re) && ready && !take_new && (!pend_valid || take_pend)) begin
+                pend_valid <= 1'b1;
+                pend_write <= we;
+                pend_data  <= wdata;
+                pend_addr  <= waddr;
+            end
+        end
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            acc_valid <= 1'b0;
+            acc_write <= 1'b0;
+            acc_data  <= 1'b0;
+            acc_addr  <= '0;
+        end else begin
+            acc_valid <= take_pend || take_new;
+            acc_write <= take_pend ? pend_write : we;
+            acc_data  <= take_pend ? pend_data  : wdata;
+            acc_addr  <= take_pend ? pend_addr  : waddr;
+        end
+
+    assign access_now = acc_valid;
+
+    logic acc_low;
+    assign acc_low = access_now & low_half;
+
+    always_comb begin
+        wle = '0;
+        if (acc_low) wle[acc_addr] = 1'b1;
+    end
+
+    assign wen  = acc_low & acc_write;
+    assign wbit = acc_data;
+    assign sae  = acc_low & ~acc_write;
+    assign pchb = acc_low;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n)                       rdata <= 1'b0;
+        else if (access_now && !acc_write) rdata <= sense;
+
+endmodule
