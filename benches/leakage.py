@@ -10,8 +10,6 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from revmac import column, spice  # noqa: E402
 
@@ -38,11 +36,8 @@ def main():
 
     time = waves["time"]
     window = time >= (STOP_NS - 1000.0) * 1e-9
-    if np.count_nonzero(window) < 10:
-        raise RuntimeError("too few points in the averaging window")
-    span = time[window][-1] - time[window][0]
-    vdd_ua = -np.trapz(waves["i(vdd)"][window], time[window]) / span * 1e6
-    vref_ua = -np.trapz(waves["i(vrefsrc)"][window], time[window]) / span * 1e6
+    vdd_ua = -column.mean(waves, "i(vdd)", window) * 1e6
+    vref_ua = -column.mean(waves, "i(vrefsrc)", window) * 1e6
     print(f"vdd_current_ua = {vdd_ua:.4f}")
     print(f"vref_current_ua = {vref_ua:.4f}")
     print(f"pd_current_ua = {vdd_ua + max(vref_ua, 0.0):.4f}")

@@ -9,8 +9,6 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from revmac import column, spice  # noqa: E402
 from revmac.column import PERIOD_NS  # noqa: E402
@@ -56,9 +54,8 @@ def main():
 
     time = waves["time"]
     window = (time >= FIRST_START_NS * 1e-9) & (time <= end * 1e-9)
-    span = time[window][-1] - time[window][0]
-    vdd_uw = -np.trapz(waves["i(vdd)"][window], time[window]) / span * vdd * 1e6
-    vref_uw = -np.trapz(waves["i(vrefsrc)"][window], time[window]) / span * vref * 1e6
+    vdd_uw = -column.mean(waves, "i(vdd)", window) * vdd * 1e6
+    vref_uw = -column.mean(waves, "i(vrefsrc)", window) * vref * 1e6
     print(f"vdd_power_uw = {vdd_uw:.3f}")
     print(f"vref_power_uw = {vref_uw:.3f}")
     print(f"active_power_uw = {vdd_uw + vref_uw:.3f}")

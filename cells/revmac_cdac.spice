@@ -15,9 +15,10 @@
 * ---------------------------------------------------------------- side P timing
 * The top switch takes smpp directly and opens on its edge. The bottom plates leave
 * OUT only after the slow pair of inverters below, about 0.3 ns or more. The
-* pull-downs are enabled one stage after the pull-ups (psdn), because plates that
-* fall fast while the offset plate rises slowly pulled the top plate and the offset
-* plate below ground at the sample.
+* pull-downs are enabled a few ns after the pull-ups (psdn, weak pull-up), because
+* plates that fell fast while the offset plate rose slowly pulled the top plate to
+* -0.24 V at the sample of level 16 at ss. Plates that wait for their pull-down
+* float up with the top plate for those few ns.
 xmpsd1n  psd1 smpp vss  vss sg13_lv_nmos w=0.3u l=1u    $ L 1 for delay
 xmpsd1p  psd1 smpp vdd  vdd sg13_lv_pmos w=0.3u l=1u    $ L 1 for delay
 xmpsd2n  psd2 psd1 vss  vss sg13_lv_nmos w=0.3u l=1u    $ L 1 for delay
@@ -27,7 +28,7 @@ xmpslbp  pslb psd2 vdd  vdd sg13_lv_pmos w=1u l=0.13u   $ sharp edge for late pa
 xmpsln   psl  pslb vss  vss sg13_lv_nmos w=1u l=0.13u   $ drives 15 switch gates
 xmpslp   psl  pslb vdd  vdd sg13_lv_pmos w=2u l=0.13u   $ drives 15 switch gates
 xmpsdn   psdn psl  vss  vss sg13_lv_nmos w=0.5u l=0.13u $ drives 6 pull-down gates
-xmpsdp   psdn psl  vdd  vdd sg13_lv_pmos w=1u l=0.13u   $ drives 6 pull-down gates
+xmpsdp   psdn psl  vdd  vdd sg13_lv_pmos w=0.3u l=4u    $ weak, pull-downs follow in ns
 
 * ---------------------------------------------------------------- side N timing
 xmnsd1n  nsd1 smpn vss  vss sg13_lv_nmos w=0.3u l=1u    $ L 1 for delay
@@ -39,7 +40,7 @@ xmnslbp  nslb nsd2 vdd  vdd sg13_lv_pmos w=1u l=0.13u   $ sharp edge for late pa
 xmnsln   nsl  nslb vss  vss sg13_lv_nmos w=1u l=0.13u   $ drives 15 switch gates
 xmnslp   nsl  nslb vdd  vdd sg13_lv_pmos w=2u l=0.13u   $ drives 15 switch gates
 xmnsdn   nsdn nsl  vss  vss sg13_lv_nmos w=0.5u l=0.13u $ drives 5 pull-down gates
-xmnsdp   nsdn nsl  vdd  vdd sg13_lv_pmos w=1u l=0.13u   $ drives 5 pull-down gates
+xmnsdp   nsdn nsl  vdd  vdd sg13_lv_pmos w=0.3u l=4u    $ weak, pull-downs follow in ns
 
 * ---------------------------------------------------------------- top switches
 xmtp     vtp  smpp vcmp vss sg13_lv_nmos w=0.5u l=0.13u $ small, for low charge injection

@@ -78,15 +78,15 @@ xmg3p1   g3   trim3 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
 xmg3p2   g3   apply vdd  vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
 
 * ---------------------------------------------------------------- trim drivers on VREF
-xmt0p    pt0  g0   vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles at ss in 20 ns
+xmt0p    pt0  g0   vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles before the first decision
 xmt0n    pt0  g0   vss  vss sg13_lv_nmos w=0.3u l=0.13u $ full VGS
-xmt1p    pt1  g1   vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles at ss in 20 ns
+xmt1p    pt1  g1   vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles before the first decision
 xmt1n    pt1  g1   vss  vss sg13_lv_nmos w=0.3u l=0.13u $ full VGS
-xmt2p    pt2  g2   vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles at ss in 20 ns
+xmt2p    pt2  g2   vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles before the first decision
 xmt2n    pt2  g2   vss  vss sg13_lv_nmos w=0.3u l=0.13u $ full VGS
-xmt3p    pt3  g3   vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles at ss in 20 ns
+xmt3p    pt3  g3   vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles before the first decision
 xmt3n    pt3  g3   vss  vss sg13_lv_nmos w=0.3u l=0.13u $ full VGS
-xmtrp    ptr  td4  vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles at ss in 20 ns
+xmtrp    ptr  td4  vref vref sg13_lv_pmos w=2u l=0.13u  $ VSG 0.55, settles before the first decision
 xmtrn    ptr  td4  vss  vss sg13_lv_nmos w=0.3u l=0.13u $ full VGS
 
 * ---------------------------------------------------------------- trim capacitors

@@ -137,7 +137,12 @@ def deck(title, header, netlist, stimulus, stop_ns, trim=8, weights=None, logic=
     if weights is not None:
         lines += ["", "* ---------------------------------------------------------------- weights",
                   weight_ic(weights)]
-    lines += ["", extra, "", ".option method=gear reltol=1e-4",
+    options = "method=gear reltol=1e-4"
+    if logic == "cells":
+        # With the kit-cell logic the step collapsed at the VREF rail without a
+        # 1 Tohm path from every node, which adds about 1 pA a node.
+        options += " rshunt=1e12"
+    lines += ["", extra, "", f".option {options}",
               ".control", "set num_threads=1",
               f"save {' '.join(saves)}" if saves else "",
               # ngspice caps the step at tstep, so tstep sets the idle step
@@ -171,6 +176,15 @@ def codes_at_done(columns, vdd):
             code |= (1 if value > vdd / 2 else 0) << bit
         codes.append((time[index] * 1e9, code))
     return codes
+
+
+def mean(columns, name, window):
+    """Time average of a saved vector over a boolean window."""
+    time = columns["time"][window]
+    if time.size < 10:
+        raise RuntimeError(f"too few points to average {name}")
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    return integrate(columns[name][window], time) / (time[-1] - time[0])
 
 
 def level_at(columns, name, time_ns, vdd):

@@ -114,6 +114,7 @@ while k < 5
   let centre = max(max(max(abs(m4),abs(m3)),max(abs(m2),abs(m1))),abs(m0))
   let last = d0/lsb
   let lsbmv = lsb*1e3
+  set lsbv = $&lsb
   let cmclose = (cm1 + cm0 + cn1 + cn0)/4
   meas tran tck4 when v(clk)=$&vh fall=1 td=430n
   meas tran tdc4 when split=$&vh rise=1 td=430n
@@ -153,11 +154,11 @@ meas tran s_swap find diff at=562n
 meas tran f_swap find diff at=624n
 meas tran p_swap find v(vtp) at=562n
 meas tran pf_swap find v(vtp) at=624n
-let err_sample = (s_sample - f_sample)/lsb
-let err_swap = (s_swap - f_swap)/lsb
-let err_swap_p = (p_swap - pf_swap)/lsb
+let err_sample = (s_sample - f_sample)/$lsbv
+let err_swap = (s_swap - f_swap)/$lsbv
+let err_swap_p = (p_swap - pf_swap)/$lsbv
 meas tran h_swap find diff at=521n
-let err_swap_20 = (h_swap - f_swap)/lsb
+let err_swap_20 = (h_swap - f_swap)/$lsbv
 echo "settle_error_sample_lsb = $&err_sample"
 echo "settle_error_swap_lsb = $&err_swap"
 echo "settle_error_swap_vtp_lsb = $&err_swap_p"

@@ -1,0 +1,70 @@
+# Revmac
+
+Revmac is a charge-domain compute-in-memory column for IHP SG13G2. It gives a
+keyword-spotting engine a 16-input binary multiply-accumulate in one
+conversion of 1 us: sixteen 8T bit cells hold the weights W, the inputs X
+switch their cap_cmim compute capacitors, a folded-cascode charge amplifier
+integrates the charge, and a 5-bit SAR returns the popcount of X AND W as
+code = level + 8. The column runs from 1.08 V to 1.32 V and from -40 C to
+85 C with sg13_lv transistors only, and powers down with its weights kept.
+
+## 1 Block diagram
+
+```
+ X[15:0] ─► revmac_ctrl ─sel─► revmac_rowdrv ─IL─► revmac_array (16 x 8T + Cu) ─LINE─► revmac_ota ─OUT─┐
+ VREF ─────────────────────────► (IL and DAC rail)        Cf = 16 Cu ◄────────────────────────────────┘
+                                                                                                        ▼
+ TRIM[3:0] ─► revmac_comparator ◄── top plates ◄── revmac_cdac (P and N, bottom-plate sampling) ◄── OUT
+ PD ─► revmac_bias (constant gm, start-up, VCM, VCMP) ─► OTA, CDAC
+ CLK, START, RST_N ─► revmac_ctrl (SystemVerilog) ─► CODE[4:0], DONE, READY
+```
+
+Each analog block is one hand-written SPICE subcircuit in `cells/`.
+`cells/revmac_analog.spice` wires them with the kit-cell switch drivers, the
+always-on isolation gates, the wake synchroniser and the PMOS header of the
+logic rail. The SAR control is `rtl/revmac_ctrl.sv`.
+
+## 2 Results
+
+The table lists the figures of the specification that have been simulated.
+Every figure comes from the schematic (transistors and kit passives, with
+estimated wire loads in the array); none comes from an extracted layout or
+from the model yet. Each names the bench and corner of the run that made it,
+run with `make sim BENCH=name CORNER=corner`.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| levels decoded wrongly | 0 | 0 of 17 | column, tt_1p20V_27C |
+| charge-amplifier INL | 0.1 step (tt) | 0.0024 step | transfer, tt_1p20V_27C |
+| charge-amplifier INL | 0.25 step | 0.0057 step | transfer, ss_1p08V_m40C |
+| full-scale output step | 0.5 V at ss | 0.5499 V | transfer, ss_1p08V_m40C |
+| Tian phase margin, lowest of weights 0 and 1 | 55 deg | 66.9 deg | loopgain, tt_1p20V_27C |
+| weight bits read back wrongly | 0 | 0 of 32 | standby, tt_1p20V_27C |
+| power-down release to first correct code | 3 us at ss | 2.13 us | wake, tt_1p20V_27C |
+
+Rows that are not met or not yet run stand in `signoff/pending`, which CI
+prints.
+
+## 3 Use
+
+Two commands do all the set-up from a fresh clone. The first runs the main
+job, the whole-column bench at the typical corner. The second passes the
+tests: the Python tests, then `signoff run` on every configuration in
+`signoff/`.
+
+```
+make column
+make check
+```
+
+`make sim BENCH=name CORNER=corner` runs one bench at one corner, and
+`make tables` rebuilds the gm/ID tables in `tables/` from ngspice.
+
+## 4 Tools
+
+The project needs ngspice 45 with d_cosim and the Icarus interface, Icarus
+Verilog, Yosys with read_slang, Python 3 with numpy and pytest, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
+machine. `signoff run` judges every row of `signoff/revmac.toml` against the
+locked limits at every corner. Only a last line of SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed is on the pending list.
