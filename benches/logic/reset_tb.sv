@@ -1,0 +1,78 @@
+// ----------------------------------------------------------------------------
+// reset_tb.sv -- revmac_ctrl outputs known through reset and power-down
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'bx;
+    logic        pd = 1'bx;
+    logic        start = 1'b0;
+    logic [15:0] x = 16'h5A3C;
+    logic [3:0]  waddr = 4'd0;
+    logic        wdata = 1'b0, we = 1'b0, re = 1'b0, dec = 1'b0, sense = 1'b0;
+
+    logic        rst, smpn, smpp, cmpen, wen, wbit, pchb, sae, rdata, done, ready;
+    logic [4:0]  dac, code;
+    logic [15:0] sel, wle;
+
+    revmac_ctrl dut (.*);
+
+    always #62.5 clk = ~clk;
+
+    // ------------------------------------------------------------ checks
+    int checks = 0;
+    int unknown = 0;
+
+    task automatic check(input string when);
+        logic [80:0] outputs;
+        outputs = {rst, smpn, smpp, cmpen, dac, sel, wle, wen, wbit, pchb, sae, rdata, code,
+                   done, ready};
+        checks++;
+        for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
+            if ($isunknown(outputs[bit_index])) begin
+                unknown++;
+                $display("unknown output bit %0d %s at %0t", bit_index, when, $time);
+            end
+    endtask
+
+    // The comparator decision toggles so that the SAR register sees both values.
+    always @(negedge clk) dec <= ~dec;
+
+    initial begin
+        // power-up: inputs undefined, then reset asserted with the clock running
+        #20  pd = 1'b0;
+        #20  rst_n = 1'b0;
+        @(posedge clk); #1 check("in reset");
+        repeat (3) @(posedge clk);
+        #1 check("held in reset");
+
+        // release, ready, one operation
+        @(negedge clk) rst_n = 1'b1;
+        repeat (12) begin @(posedge clk); #1 check("after release"); end
+        if (!ready) $display("READY did not rise");
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (10) begin @(posedge clk); #1 check("in an operation"); end
+
+        // power-down in mid-operation with the clock stopped, then wake
+        @(negedge clk) start = 1'b1;
+        repeat (3) @(posedge clk);
+        #20 pd = 1'b1;
+        #1 check("at power-down");
+        #1000 check("in power-down");
+        pd = 1'b0;
+        repeat (12) begin @(posedge clk); #1 check("after wake"); end
+
+        // reset asserted asynchronously between edges
+        #30 rst_n = 1'b0;
+        #1 check("at reset");
+        @(posedge clk); #1 check("after reset edge");
+
+        $display("checks = %0d", checks);
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+
+endmodule
