@@ -5,6 +5,10 @@
 """Runs the whole column with the logic in d_cosim and checks that level n of
 the popcount decodes to code n + 8.
 
+The trim is searched first on the same sample and corner: the offset bench
+finds the threshold of the first decision by bisection, and TRIM is set to
+the code that moves it back to its half level.
+
 Two runs cover the 17 levels. Run A holds weights with eight ones and takes
 levels 0 to 8 with inputs that also fall on W = 0 rows; run B holds all ones
 and takes levels 9 to 16 with some W = 1 rows left out. The weights are
@@ -13,6 +17,7 @@ periphery.
 """
 import os
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -61,6 +66,24 @@ def stimulus(weights, levels, trim):
     return stim
 
 
+TRIM_ZERO = 8
+TRIM_CODES = 16
+FIGURE = re.compile(r"^(offset_lsb|trim_step_lsb) = (\S+)$", re.M)
+
+
+def trim_search(header, netlist, workdir):
+    """Returns (trim code, untrimmed offset in LSB) from the offset bisection."""
+    bench = (column.ROOT / "benches/offset.sp").read_text().split("\n", 1)
+    text = f"{bench[0]}\n.include {header}\n.include {netlist}\n{bench[1]}"
+    log = spice.run(text, workdir / "trim", "offset")
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    if set(figures) != {"offset_lsb", "trim_step_lsb"} or figures["trim_step_lsb"] <= 0:
+        raise RuntimeError(f"the trim search gave {figures}")
+    # a code above zero trim moves every threshold down by one step a code
+    code = TRIM_ZERO + round(figures["offset_lsb"] / figures["trim_step_lsb"])
+    return min(max(code, 0), TRIM_CODES - 1), figures["offset_lsb"]
+
+
 SAVES = ["v(done)"] + [f"v(code{bit})" for bit in range(5)]
 
 
@@ -85,7 +108,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    trim = 8
+    trim, offset = trim_search(header, netlist, workdir)
 
     jobs = {f"run_{name}": level_deck(name, weights, levels, trim, header, netlist)
             for name, (weights, levels) in RUNS.items()}
@@ -98,6 +121,7 @@ def main():
     for level, code in sorted(results):
         print(f"code_level{level} = {code}")
         wrong += code != level + 8
+    print(f"untrimmed_offset_lsb = {offset:.4f}")
     print(f"trim_code = {trim}")
     print(f"wrong_levels = {wrong}")
     return 0

@@ -4,8 +4,13 @@
 # ----------------------------------------------------------------------------
 """The whole column with the logic as kit cells on its gated rail, held in
 power-down with CLK stopped and the weights set. pd_current_ua is the mean
-of the VDD and VREF source currents over the last microsecond, taken from a
-transient, because an operating point can leave the latches metastable."""
+of the VDD and VREF source currents over the last microsecond of power-down,
+taken from a transient, because an operating point can leave the latches
+metastable.
+
+PD is then released with CLK running. The logic's rail comes up while its
+flip-flops are in unknown states, so the bench counts word lines that rise
+and weights that change until READY (wake_weight_errors)."""
 import os
 import pathlib
 import sys
@@ -14,7 +19,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from revmac import column, spice  # noqa: E402
 
 WEIGHTS = 0xA5C3
-STOP_NS = 2000.0
+RELEASE_NS = 2000.0
+STOP_NS = 3400.0
 
 
 def main():
@@ -24,23 +30,41 @@ def main():
 
     stim = column.Stimulus()
     stim.set("pd", 0, 1)
+    stim.set("pd", RELEASE_NS, 0)
     stim.set("rst_n", 0, 1)
     stim.set_word("trim", 4, 0, 8)
-    saves = ["i(vdd)", "i(vrefsrc)"]
+    word_lines = [f"v(xcol.wl{row})" for row in range(16)]
+    weights = [f"v(xcol.xarray.xc{row}.q)" for row in range(16)]
+    saves = ["i(vdd)", "i(vrefsrc)", "v(ready)"] + word_lines + weights
     control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata supply.txt {' '.join(saves)}"
-    text = column.deck("leakage: power-down, CLK stopped, logic as kit cells", header, netlist,
-                       stim, STOP_NS, weights=WEIGHTS, logic="cells",
-                       clock_gaps=[(0, STOP_NS)], saves=saves, control=control)
+    text = column.deck("leakage: power-down, CLK stopped, logic as kit cells, then wake",
+                       header, netlist, stim, STOP_NS, weights=WEIGHTS, logic="cells",
+                       clock_gaps=[(0, RELEASE_NS)], saves=saves, control=control)
     spice.run(text, workdir / "leakage", "leakage")
     waves = column.read_columns(workdir / "leakage" / "supply.txt")
 
     time = waves["time"]
-    window = time >= (STOP_NS - 1000.0) * 1e-9
+    window = (time >= (RELEASE_NS - 1000.0) * 1e-9) & (time < RELEASE_NS * 1e-9)
     vdd_ua = -column.mean(waves, "i(vdd)", window) * 1e6
     vref_ua = -column.mean(waves, "i(vrefsrc)", window) * 1e6
     print(f"vdd_current_ua = {vdd_ua:.4f}")
     print(f"vref_current_ua = {vref_ua:.4f}")
     print(f"pd_current_ua = {vdd_ua + max(vref_ua, 0.0):.4f}")
+
+    # wake-up: no word line may rise and every weight must hold until the end
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    after = time >= RELEASE_NS * 1e-9
+    pulses = sum(int(waves[name][after].max() > vdd / 2) for name in word_lines)
+    changed = 0
+    for row, name in enumerate(weights):
+        expected = (WEIGHTS >> row) & 1
+        values = waves[name][after]
+        held = values.min() > vdd / 2 if expected else values.max() < vdd / 2
+        changed += not held
+    if column.level_at(waves, "v(ready)", STOP_NS - 10.0, vdd) != 1:
+        raise RuntimeError("READY did not rise after the wake-up")
+    print(f"wake_word_line_pulses = {pulses}")
+    print(f"wake_weight_errors = {changed + pulses}")
     return 0
 
 

@@ -125,9 +125,13 @@ module revmac_ctrl #(
                 // dec high: the level lies above the trial threshold, so the bit stays
                 dac   <= (dec ? dac : dac & ~trial) | (trial >> 1);
                 trial <= trial >> 1;
+                // The register rests at 10000, because side N's bottom plates
+                // follow it from the N sample on.
                 if (phase == 3'd7) begin
-                    code <= dec ? dac : dac & ~trial;
-                    done <= 1'b1;
+                    code  <= dec ? dac : dac & ~trial;
+                    done  <= 1'b1;
+                    dac   <= 5'b10000;
+                    trial <= 5'b10000;
                 end
             end
         end
