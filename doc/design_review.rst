@@ -47,7 +47,9 @@ bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
        drained its floating plate.
      - medium
      - Reads and writes wait until no operation runs (one request is held
-       over). The gate NMOS of each cell is minimum width with L = 0.3 um.
+       over). The gate NMOS of each cell is minimum width. Its length is
+       0.13 um, not 0.3 um, because the longer device leaked 7.5 times more
+       at ff 85 C in the kit's models (design notes, section 1.2).
      - ``column`` at ff_1p32V_85C. The logic bench is not built yet.
    * - R5
      - DONE marked only a changed code.
@@ -61,7 +63,8 @@ bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
      - PD and RST_N clear the sequencer and READY at once, with release
        synchronised to CLK. Always-on gates hold WL low, IL at VREF and
        the comparator clock off while PD is high.
-     - ``standby``. The Icarus reset test is not built yet.
+     - ``standby`` (power-down with CLK stopped between a write and a
+       read) and ``reset`` (PD in mid-operation with CLK stopped).
    * - R7
      - The output swing binds at 1.08 V and 85 C, not at the cold corner.
      - high
@@ -106,9 +109,13 @@ bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
      - high
      - Two always-on flip-flops, cleared by PD and clocked by CLK, hold
        the logic in reset and the isolation gates closed for two CLK edges
-       after PD falls, by which time the gated rail is up.
-     - ``standby``, with the logic in d_cosim. A wake-up with the logic as
-       kit cells on its gated rail is not run yet.
+       after PD falls, by which time the gated rail is up. The logic's
+       own synchroniser then releases it two edges later.
+     - ``leakage`` at ff_1p32V_85C: after the power-down window PD is
+       released with the logic as kit cells on its gated rail, and the row
+       ``wake_isolation`` of ``signoff/revmac.toml`` counts word lines
+       that rise and weights that change (0 in the run at
+       ff_1p32V_85C).
    * - S2
      - The phase-margin bench left the weights open, and all weights 1
        hides the least stable state (all weights 0, feedback factor 0.83).

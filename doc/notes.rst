@@ -48,6 +48,35 @@ the fix that was made.
    devices. The pair now has its well on VDD and a narrow width, which gave
    14 dB more gain.
 
+1.8 Comparator kickback turned into wrong codes
+   The first comparator kicked the top plates by 60 to 120 mV of common
+   mode, and the two plates moved unequally because their bottom plates
+   recovered at different rates. The threshold error depended on the code,
+   up to 2 LSB, so decisions with 0.5 LSB of margin came out wrong. The
+   comparator now has a weak tail and releases its reset about 4 ns after
+   the tail turns on, side N's offset capacitor holds VREF through a PMOS
+   that matches side P's, and the DAC pull-ups have their bulk at VREF.
+
+1.9 Trim node reset
+   Resetting the trim capacitors' common node while trk was high made side
+   N's input capacitance 3% larger than side P's during its DAC step, which
+   gave 0.11 LSB of error at codes 9 and 24. The node is no longer reset.
+
+1.10 Top plate below ground
+   At level 16 and ss the fast NMOS pull-downs of the DAC raced the slow
+   pull-up of the offset capacitor at the P sample, and a top plate fell to
+   -0.24 V. The pull-downs now turn on a few ns later, and the minimum is
+   -0.022 V.
+
+1.11 Trim step at the slow corner
+   The trim drivers were too weak at ss, so the trim step read 0.20 LSB
+   instead of 0.14. They are now 2 um wide with their bulk at VREF.
+
+1.12 SAR register between conversions
+   Side N's bottom plates follow the SAR register from the N sample on, so a
+   register still holding the last code moved them at the sample edge. The
+   register now returns to 10000 after the last decision and rests there.
+
 2 Benches and tools
 -------------------
 
@@ -83,7 +112,18 @@ the fix that was made.
    for. ``tools/kit_blackboxes.py`` declares each kit cell in the order of its
    SPICE subcircuit.
 
-2.6 Bench counting
+2.6 Kit-cell logic in the transient
+   With the logic as kit cells the step collapsed at the VREF node in the
+   first conversion ("timestep too small"). A larger relative tolerance and
+   trapezoidal integration failed earlier. The benches with kit-cell logic
+   give every node 1 Tohm to ground, which adds about 1 pA a node.
+
+2.7 numpy 2
+   ``numpy.trapz`` is gone in numpy 2, which signoff's Python provides, so
+   the leakage bench failed. Averages now use ``numpy.trapezoid`` where it
+   exists.
+
+2.8 Bench counting
    The first write and read bench printed zero bit errors while its
    comparisons could not run, because the threshold vector was not saved.
    The bench now counts right answers, so a comparison that cannot run shows
