@@ -49,13 +49,7 @@ def inputs_for(weights, level):
 
 
 def stimulus(weights, levels, trim):
-    stim = column.Stimulus()
-    # PD clears the always-on wake flip-flops at power-up
-    stim.set("pd", 0, 1)
-    stim.set("pd", 50.0, 0)
-    stim.set("rst_n", 0, 0)
-    stim.set("rst_n", 60.0, 1)
-    stim.set_word("trim", 4, 0, trim)
+    stim = column.Stimulus.powered_up(trim)
 
     # START rises mid-cycle, so each operation begins on a known CLK edge
     stim.set("start", FIRST_START_NS - PERIOD_NS / 2, 1)
@@ -92,7 +86,7 @@ def level_deck(name, weights, levels, trim, header, netlist):
     control = ("set wr_singlescale\nset wr_vecnames\n"
                f"wrdata codes.txt {' '.join(SAVES)}")
     return column.deck(f"whole column, run {name}, weights {weights:04x}, trim {trim}",
-                       header, netlist, stimulus(weights, levels, trim), stop, trim=trim,
+                       header, netlist, stimulus(weights, levels, trim), stop,
                        weights=weights, saves=SAVES, control=control)
 
 
@@ -128,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, RuntimeError, KeyError, ValueError) as error:
-        print(f"column: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("column", main)

@@ -69,8 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, RuntimeError, KeyError) as error:
-        print(f"leakage: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("leakage", main)

@@ -104,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (loopgain.LoopGainError, spice.SpiceError, KeyError) as error:
-        print(f"loopgain: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("loopgain", main)

@@ -26,12 +26,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
 
-    stim = column.Stimulus()
-    stim.set("pd", 0, 1)
-    stim.set("pd", 50.0, 0)
-    stim.set("rst_n", 0, 0)
-    stim.set("rst_n", 60.0, 1)
-    stim.set_word("trim", 4, 0, 8)
+    stim = column.Stimulus.powered_up()
     stim.set("start", FIRST_START_NS - PERIOD_NS / 2, 1)
     for index, word in enumerate(PATTERNS):
         stim.set_word("x", 16, FIRST_START_NS + index * OPERATION_NS - PERIOD_NS / 2, word)
@@ -63,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, RuntimeError, KeyError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("power", main)

@@ -25,12 +25,7 @@ def edge(index):
 
 
 def plan():
-    stim = column.Stimulus()
-    stim.set("pd", 0, 1)
-    stim.set("pd", 50.0, 0)
-    stim.set("rst_n", 0, 0)
-    stim.set("rst_n", 60.0, 1)
-    stim.set_word("trim", 4, 0, 8)
+    stim = column.Stimulus.powered_up()
 
     reads = []
     cursor = 0
@@ -93,8 +88,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, RuntimeError, KeyError) as error:
-        print(f"standby: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("standby", main)

@@ -58,6 +58,18 @@ class Stimulus:
             level = value
         return " ".join(points)
 
+    @classmethod
+    def powered_up(cls, trim=8):
+        """PD high at time zero clears the always-on wake flip-flops; PD falls at 50 ns and
+        RST_N rises at 60 ns; the comparator trim is set from the start."""
+        stim = cls()
+        stim.set("pd", 0, 1)
+        stim.set("pd", 50.0, 0)
+        stim.set("rst_n", 0, 0)
+        stim.set("rst_n", 60.0, 1)
+        stim.set_word("trim", 4, 0, trim)
+        return stim
+
 
 def clock_pwl(stop_ns, gaps=()):
     """CLK as PWL: rises at every multiple of 125 ns from 125 ns, held low in each
@@ -91,7 +103,7 @@ def weight_ic(weights, prefix="xcol.xarray"):
     return "\n".join(lines)
 
 
-def deck(title, header, netlist, stimulus, stop_ns, trim=8, weights=None, logic="cosim",
+def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
          clock_gaps=(), saves=(), extra="", control=""):
     """A whole-column deck. logic is "cosim" or "cells"."""
     inputs = bits(INPUTS)

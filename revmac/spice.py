@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = PDK / "libs.tech/ngspice/osdi"
@@ -72,3 +73,14 @@ def run_parallel(jobs, workdir, timeout=3600):
     if errors:
         raise SpiceError("; ".join(errors))
     return logs
+
+
+def bench_main(name, main):
+    """Runs a bench's main(); any failure prints one line naming the bench and exits 1.
+    Every project error (SpiceError, LoopGainError) is a RuntimeError."""
+    try:
+        code = main()
+    except (RuntimeError, KeyError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        code = 1
+    sys.exit(code)
