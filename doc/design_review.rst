@@ -83,7 +83,9 @@ bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
      - high
      - A 4-bit capacitive trim on the comparator inputs, switched from
        VREF, 0.14 LSB a step.
-     - ``offset`` (trim_range) at every corner.
+     - ``offset`` (trim_range, 30 samples at tt_1p20V_27C). The trim
+       step, read by the offset deck inside ``column`` at the five corners
+       of the CI run of commit ad914a3, is 0.138 to 0.140 LSB.
    * - R10
      - The decode error budget did not close.
      - medium

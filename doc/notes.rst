@@ -128,3 +128,29 @@ the fix that was made.
    comparisons could not run, because the threshold vector was not saved.
    The bench now counts right answers, so a comparison that cannot run shows
    as an error.
+
+2.9 Trim search on another mismatch draw
+   In the CI run of 2026-12-25 (commit ad914a3) the stretch row of 20
+   trimmed mismatch seeds at ss_1p08V_m40C missed: samples 2, 9 and 15 gave
+   3, 2 and 6 wrong levels, all in run B (levels 11 to 16 one code low);
+   the other 17 samples and all five corners without mismatch decoded every
+   level. Cause: the trim search ran ``benches/offset.sp``, which holds only
+   the CDAC and the comparator. ngspice draws mismatch per instance in
+   netlist order, so with the same seed that deck's comparator is not the
+   column's. At sample 15 the search found -0.22 LSB and chose trim 6. Run
+   B of that sample, re-run here at trims 5 to 11 with only TRIM changed,
+   decoded all eight levels at trims 8 to 11 and failed from level 10, 11
+   and 15 at trims 5, 6 and 7. Sample 2, re-run at trim 8, failed from
+   level 11, against level 14 at its searched trim 9, so it too needs a
+   higher trim. OUT itself was read in the
+   same re-runs: the step of levels 9 to 16 is 0.0340 to 0.0344 V a level
+   at sample 15 against 0.0343 to 0.0345 V without mismatch, so the charge
+   amplifier moves the top level by 0.12 LSB at most; the rest is in the
+   CDAC and the comparator. Fix (next change, not made yet): search the
+   trim on whole-column decks, which hold the same instances as runs A and
+   B, by the window of trims that decode level 8, and set TRIM to its
+   centre, as the plan's error budget assumes. That run must first show
+   that decks of the same netlist with other stimuli draw the same
+   mismatch, and its cost counts against the CI time. Both failing samples
+   wanted a higher trim, so the margin of the top level at ss without
+   mismatch is to be read too: a systematic error there is not an offset.
