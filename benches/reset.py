@@ -13,6 +13,9 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(checks|unknown_outputs) = (\d+)$")
+# lines that the testbench may print besides its figures: each unknown bit, which
+# unknown_outputs counts, and Icarus's note on $finish; any other line is a failed check
+NOTE = re.compile(r"^(unknown output bit \d+ .*|\S+: \$finish called at .*)$")
 
 
 def main():
@@ -24,12 +27,18 @@ def main():
         result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
                                 timeout=300, check=True)
     figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
+    unexpected = []
+    for line in (line.strip() for line in result.stdout.splitlines()):
+        match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = int(match.group(2))
-        elif line.strip():
+        elif NOTE.match(line):
             print(line, file=sys.stderr)
+        elif line:
+            unexpected.append(line)
+    if unexpected:
+        print(f"reset: the testbench reported {unexpected}", file=sys.stderr)
+        return 1
     if set(figures) != {"checks", "unknown_outputs"} or figures["checks"] == 0:
         print("reset: the testbench did not finish its checks", file=sys.stderr)
         return 1

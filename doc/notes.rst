@@ -154,3 +154,13 @@ the fix that was made.
    mismatch, and its cost counts against the CI time. Both failing samples
    wanted a higher trim, so the margin of the top level at ss without
    mismatch is to be read too: a systematic error there is not an offset.
+
+2.10 A reset-test line that failed nothing
+   The reset testbench prints "READY did not rise" when READY stays low
+   after the release, but ``benches/reset.py`` only passed such lines on to
+   standard error, so that check could not fail. The bench now fails on
+   any line other than its two figures, the lines of the unknown bits that
+   unknown_outputs counts, and Icarus's note on ``$finish``. Run here: the
+   clean RTL gives 0 unknown outputs and exits 0; the planted fault
+   ``logic_code_unreset`` on a copy gives 105; a copy with the READY
+   condition inverted fails with the line named.
