@@ -4,6 +4,14 @@ Revmac design notes
 Each entry records a failure met while the column was designed, its cause and
 the fix that was made.
 
+Where the figures come from: entries 1.1 to 2.8 report development runs of
+2026-12-25, made while the blocks were designed, with the benches in
+``benches/dev`` and the benches of ``signoff/revmac.toml`` on the circuit as
+it stood then, at the corner that each entry names (typical where it names
+none). Only 1.2 names its bench. The command lines and logs of those runs
+were not kept, so their figures record what was seen and cannot be traced
+to a run. Entries 2.9 and 2.10 name their runs.
+
 1 Circuits
 ----------
 
