@@ -8,9 +8,9 @@ CORNER    ?= tt_1p20V_27C
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim logic tables test signoff check column sim clean
+.PHONY: all setup cosim logic layout rules tables test signoff check column sim clean
 
-all: setup cosim logic
+all: setup cosim logic layout
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -42,12 +42,27 @@ $(BUILD)/logic/revmac_ctrl.yosys.spice: rtl/revmac_ctrl.sv rtl/synth.ys $(BUILD)
 $(BUILD)/logic/revmac_ctrl_cells.spice: tools/logic_spice.py $(BUILD)/logic/revmac_ctrl.yosys.spice revmac/ports.py
 	$(PYTHON) $< $(BUILD)/logic/revmac_ctrl.yosys.spice $@
 
+# ---------------------------------------------------------------- array layout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DEVICES     := $(BUILD)/layout/devices
+
+layout: $(BUILD)/layout/revmac_array.gds
+
+$(DEVICES)/cmim_unit.gds: layout/kit_devices.py
+	$(KLAYOUT_ENV) klayout -zz -rd out=$(DEVICES) -r $<
+
+$(BUILD)/layout/revmac_array.gds: layout/revmac_array.py $(DEVICES)/cmim_unit.gds
+	$(PYTHON) $< --devices $(DEVICES) --out $@
+
+rules: $(BUILD)/layout/revmac_array.gds
+	$(PYTHON) layout/rules.py $< --cell revmac_array
+
 # ---------------------------------------------------------------- sizing tables
 tables:
 	$(PYTHON) tools/gmid.py build
 
 # ---------------------------------------------------------------- checks
-test: all
+test: all rules
 	$(PYTHON) -m pytest -q
 
 signoff: all
@@ -60,6 +75,17 @@ column: all
 
 sim: all
 	signoff sim signoff/revmac.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# ---------------------------------------------------------------- crossings, outside CI
+.PHONY: crossings
+
+CROSSINGS       := ss_1p32V_m40C,ff_1p08V_85C,ff_1p08V_m40C,ss_1p08V_m40C_passive_bcs,ff_1p32V_85C_passive_wcs
+CROSS_BENCHES   := transfer floating loopgain startup offset \
+                   $(if $(shell grep -s 'name = "thresholds"' signoff/revmac.toml),thresholds) column_b
+
+crossings: cosim logic
+	signoff sim crossings/revmac_crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 -j 3 --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

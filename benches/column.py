@@ -5,15 +5,18 @@
 """Runs the whole column with the logic in d_cosim and checks that level n of
 the popcount decodes to code n + 8.
 
-The trim is searched first on the same sample and corner: the offset bench
-finds the threshold of the first decision by bisection, and TRIM is set to
-the code that moves it back to its half level.
+The trim is searched on the column itself. A first run converts level 8
+sixteen times, at trim codes 0 to 15, and TRIM is set to the centre of the
+window of codes that decode it. Runs A and B then take the 17 levels at that
+trim. All three decks hold the same instances in the same order, so ngspice
+draws the same mismatch for each. Every deck prints the threshold shift of
+one input device of the comparator and of one CDAC switch, and the bench
+stops when the decks disagree.
 
-Two runs cover the 17 levels. Run A holds weights with eight ones and takes
-levels 0 to 8 with inputs that also fall on W = 0 rows; run B holds all ones
-and takes levels 9 to 16 with some W = 1 rows left out. The weights are
-initial conditions; the standby bench writes and reads them through the
-periphery.
+Run A holds weights with eight ones and takes levels 0 to 8 with inputs that
+also fall on W = 0 rows; run B holds all ones and takes levels 9 to 16 with
+some W = 1 rows left out. The weights are initial conditions; the standby
+bench writes and reads them through the periphery.
 """
 import os
 import pathlib
@@ -31,6 +34,24 @@ RUNS = {
     "a": (0x5A3C, list(range(0, 9))),
     "b": (0xFFFF, list(range(9, 17))),
 }
+TRIM_CODES = 16
+TRIM_LEVEL = 8
+TRIM_WEIGHTS = RUNS["a"][0]
+
+# reltol=1e-3 gave the same codes as 1e-4 in 0.48 of the CPU time, and
+# thresholds within 0.02 LSB at ss and ff. KLU gave no gain here. A deck whose
+# step collapses at 1e-3 (seen once at VREF, ss sample 2) is run again at 1e-4.
+OPTIONS = "method=gear reltol=1e-3"
+FALLBACK_OPTIONS = "method=gear reltol=1e-4"
+COLLAPSE = re.compile(r"timestep too small", re.I)
+
+# ---------------------------------------------------------------- mismatch probes
+# One device of the comparator's pair and one of the CDAC, read in every deck.
+PROBES = {
+    "probe_pair_dvt": "@n.xcol.xcmp.xmip.nsg13_lv_pmos[delvto]",
+    "probe_cdac_dvt": "@n.xcol.xcdac.xmtp.nsg13_lv_nmos[delvto]",
+}
+PROBE = re.compile(r"^(probe_\w+) = (\S+)$", re.M)
 
 
 def inputs_for(weights, level):
@@ -48,53 +69,79 @@ def inputs_for(weights, level):
     return word
 
 
-def stimulus(weights, levels, trim):
-    stim = column.Stimulus.powered_up(trim)
+def stimulus(weights, levels, trims):
+    """Back-to-back operations, one a level; trims holds one code an operation."""
+    stim = column.Stimulus.powered_up(trims[0])
 
     # START rises mid-cycle, so each operation begins on a known CLK edge
     stim.set("start", FIRST_START_NS - PERIOD_NS / 2, 1)
     for index, level in enumerate(levels):
         begin = FIRST_START_NS + index * OPERATION_NS
         stim.set_word("x", 16, begin - PERIOD_NS / 2, inputs_for(weights, level))
+        # TRIM moves while the comparator is in reset after the last decision and
+        # both CDAC sides still track, so no decision sees the edge
+        if index:
+            stim.set_word("trim", 4, begin + PERIOD_NS / 4, trims[index])
     stim.set("start", FIRST_START_NS + (len(levels) - 1) * OPERATION_NS + PERIOD_NS / 2, 0)
     return stim
-
-
-TRIM_ZERO = 8
-TRIM_CODES = 16
-FIGURE = re.compile(r"^(offset_lsb|trim_step_lsb) = (\S+)$", re.M)
-
-
-def trim_search(header, netlist, workdir):
-    """Returns (trim code, untrimmed offset in LSB) from the offset bisection."""
-    bench = (column.ROOT / "benches/offset.sp").read_text().split("\n", 1)
-    text = f"{bench[0]}\n.include {header}\n.include {netlist}\n{bench[1]}"
-    log = spice.run(text, workdir / "trim", "offset")
-    figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    if set(figures) != {"offset_lsb", "trim_step_lsb"} or figures["trim_step_lsb"] <= 0:
-        raise RuntimeError(f"the trim search gave {figures}")
-    # a code above zero trim moves every threshold down by one step a code
-    code = TRIM_ZERO + round(figures["offset_lsb"] / figures["trim_step_lsb"])
-    return min(max(code, 0), TRIM_CODES - 1), figures["offset_lsb"]
 
 
 SAVES = ["v(done)"] + [f"v(code{bit})" for bit in range(5)]
 
 
-def level_deck(name, weights, levels, trim, header, netlist):
+def level_deck(title, weights, levels, trims, header, netlist, options=OPTIONS):
     stop = FIRST_START_NS + len(levels) * OPERATION_NS + PERIOD_NS
+    probes = "\n".join(f"let {name} = {vector}\necho \"{name} = $&{name}\""
+                       for name, vector in PROBES.items())
     control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"wrdata codes.txt {' '.join(SAVES)}")
-    return column.deck(f"whole column, run {name}, weights {weights:04x}, trim {trim}",
-                       header, netlist, stimulus(weights, levels, trim), stop,
-                       weights=weights, saves=SAVES, control=control)
+               f"wrdata codes.txt {' '.join(SAVES)}\n{probes}")
+    return column.deck(title, header, netlist, stimulus(weights, levels, trims), stop,
+                       weights=weights, saves=SAVES, control=control, options=options)
 
 
-def read_levels(folder, levels, vdd):
-    codes = column.codes_at_done(column.read_columns(folder / "codes.txt"), vdd)
-    if len(codes) != len(levels):
-        raise RuntimeError(f"{folder.name}: {len(codes)} results for {len(levels)} operations")
-    return [(level, code) for level, (_, code) in zip(levels, codes)]
+def run_deck(name, make_deck, workdir, fallbacks):
+    """Runs a deck at OPTIONS, or at FALLBACK_OPTIONS where its step collapsed."""
+    try:
+        return spice.run(make_deck(OPTIONS), workdir / name, name)
+    except spice.SpiceError:
+        log = workdir / name / f"{name}.log"
+        if not (log.exists() and COLLAPSE.search(log.read_text())):
+            raise
+    fallbacks.append(name)
+    print(f"column: {name} collapsed at {OPTIONS}, run again at {FALLBACK_OPTIONS}",
+          file=sys.stderr)
+    return spice.run(make_deck(FALLBACK_OPTIONS), workdir / name, name)
+
+
+def run_codes(name, make_deck, workdir, count, vdd, probes, fallbacks):
+    """Runs one deck, returns its codes, and checks its mismatch probes against the first deck's."""
+    log = run_deck(name, make_deck, workdir, fallbacks)
+    found = {key: float(value) for key, value in PROBE.findall(log)}
+    if set(found) != set(PROBES):
+        raise RuntimeError(f"{name}: mismatch probes missing, found {sorted(found)}")
+    if probes and found != probes:
+        raise RuntimeError(f"{name} drew another mismatch: {found} against {probes}")
+    probes.update(found)
+    codes = column.codes_at_done(column.read_columns(workdir / name / "codes.txt"), vdd)
+    if len(codes) != count:
+        raise RuntimeError(f"{name}: {len(codes)} results for {count} operations")
+    return [code for _, code in codes]
+
+
+def trim_window(codes, wanted):
+    """(lowest, highest) trim code of the longest run of codes that decode wanted."""
+    best = None
+    start = None
+    for trim, code in enumerate(list(codes) + [None]):
+        if code == wanted and start is None:
+            start = trim
+        elif code != wanted and start is not None:
+            if best is None or trim - 1 - start > best[1] - best[0]:
+                best = (start, trim - 1)
+            start = None
+    if best is None:
+        raise RuntimeError(f"no trim code decodes level {wanted - 8}: codes {list(codes)}")
+    return best
 
 
 def main():
@@ -102,21 +149,43 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    trim, offset = trim_search(header, netlist, workdir)
+    probes = {}
+    fallbacks = []
 
-    jobs = {f"run_{name}": level_deck(name, weights, levels, trim, header, netlist)
-            for name, (weights, levels) in RUNS.items()}
-    spice.run_parallel(jobs, workdir)
+    # ---------------------------------------------------------------- trim window
+    trims = list(range(TRIM_CODES))
+    levels = [TRIM_LEVEL] * TRIM_CODES
+
+    def trim_deck(options):
+        return level_deck(f"whole column, level {TRIM_LEVEL} at trim codes 0 to 15",
+                          TRIM_WEIGHTS, levels, trims, header, netlist, options)
+    window_codes = run_codes("trim", trim_deck, workdir, TRIM_CODES, vdd, probes, fallbacks)
+    low, high = trim_window(window_codes, TRIM_LEVEL + 8)
+    # a half-code centre is taken upwards
+    trim = (low + high + 1) // 2
+
+    # ---------------------------------------------------------------- levels
     results = []
     for name, (weights, levels) in RUNS.items():
-        results += read_levels(workdir / f"run_{name}", levels, vdd)
+        def run_deck_text(options, name=name, weights=weights, levels=levels):
+            return level_deck(f"whole column, run {name}, weights {weights:04x}, trim {trim}",
+                              weights, levels, [trim] * len(levels), header, netlist, options)
+        codes = run_codes(f"run_{name}", run_deck_text, workdir, len(levels), vdd, probes,
+                          fallbacks)
+        results += list(zip(levels, codes))
 
     wrong = 0
     for level, code in sorted(results):
         print(f"code_level{level} = {code}")
         wrong += code != level + 8
-    print(f"untrimmed_offset_lsb = {offset:.4f}")
+    for code, result in enumerate(window_codes):
+        print(f"trim{code}_code = {result}")
+    for name, value in probes.items():
+        print(f"{name} = {value:.6e}")
+    print(f"trim_window_low = {low}")
+    print(f"trim_window_high = {high}")
     print(f"trim_code = {trim}")
+    print(f"fallback_runs = {len(fallbacks)}")
     print(f"wrong_levels = {wrong}")
     return 0
 

@@ -5,6 +5,7 @@
 """The whole column with the logic as kit cells on its gated rail, held in
 power-down with CLK stopped and the weights set. pd_current_ua is the mean
 of the VDD and VREF source currents over the last microsecond of power-down,
+and logic_rail_v the level that the logic's gated rail sinks to there,
 taken from a transient, because an operating point can leave the latches
 metastable.
 
@@ -35,7 +36,7 @@ def main():
     stim.set_word("trim", 4, 0, 8)
     word_lines = [f"v(xcol.wl{row})" for row in range(16)]
     weights = [f"v(xcol.xarray.xc{row}.q)" for row in range(16)]
-    saves = ["i(vdd)", "i(vrefsrc)", "v(ready)"] + word_lines + weights
+    saves = ["i(vdd)", "i(vrefsrc)", "v(vddl)", "v(ready)"] + word_lines + weights
     control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata supply.txt {' '.join(saves)}"
     text = column.deck("leakage: power-down, CLK stopped, logic as kit cells, then wake",
                        header, netlist, stim, STOP_NS, weights=WEIGHTS, logic="cells",
@@ -50,6 +51,7 @@ def main():
     print(f"vdd_current_ua = {vdd_ua:.4f}")
     print(f"vref_current_ua = {vref_ua:.4f}")
     print(f"pd_current_ua = {vdd_ua + max(vref_ua, 0.0):.4f}")
+    print(f"logic_rail_v = {column.mean(waves, 'v(vddl)', window):.4f}")
 
     # wake-up: no word line may rise and every weight must hold until the end
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -61,7 +61,7 @@ rlevel  level line 1e9
 * ---------------------------------------------------------------- array, drivers, CDAC P tracking
 xarray  {bus('il')} {bus('wl')} bl blb line outy vdd 0 revmac_array
 xrow    {' '.join(['0'] * ROWS)} {' '.join(['vdd'] * ROWS)} vdd {wdata} vdd 0 bl blb
-+       {bus('il')} {bus('wl')} rdata vref vdd 0 revmac_rowdrv
++       {bus('il')} {bus('wl')} rdata vref vbn vdd 0 revmac_rowdrv
 xcdac   outy vtp vtn vdd 0 0 0 0 0 vdd vcmp vref vdd 0 revmac_cdac
 
 .control

@@ -1,14 +1,17 @@
-untrimmed offset and trim step of the conversion
+untrimmed offset and trim step of the conversion, OTA to comparator
 * ----------------------------------------------------------------------------
-* offset.sp -- input-referred offset of DAC and comparator, binary search
+* offset.sp -- conversion offset from the charge amplifier on, bisection
 * ----------------------------------------------------------------------------
-* The threshold of the first decision (code 16, level 7.5) is found by bisection
-* over the level of OUT, nine short runs of sampling and one decision, first at
-* trim code 8 and then at code 15 for the trim step. The kit's mismatch models
-* come from the corner's mismatch sections (mos_*_mismatch, cap_*_mismatch), which
-* signoff selects for a row with samples. The comparator stays in reset while both
-* sides sample, as in the column.
-.param level=7.5 dcode=16 tcode=8 vcm=0.26 vcmpv=0.27
+* The bias, the OTA with its line and feedback units, the CDAC and the
+* comparator run one column operation in short: reset, reset open, N sample,
+* a level step on the compute units, P sample and the first decision (code 16,
+* level 7.5) after half a CLK cycle of DAC settling. The level is found by
+* bisection, first at trim code 8 and then at code 15 for the trim step. The
+* OTA's own offset is read in reset, so each sample prints it beside the
+* conversion's offset that the N and P samples leave. The kit's mismatch
+* models come from the corner's mismatch sections, which signoff selects for
+* a row with samples.
+.param level=7.5 dcode=16 tcode=8
 .param b4={floor(dcode/16)}
 .param b3={floor(dcode/8)-2*floor(dcode/16)}
 .param b2={floor(dcode/4)-2*floor(dcode/8)}
@@ -18,22 +21,58 @@ untrimmed offset and trim step of the conversion
 .param t2={floor(tcode/4)-2*floor(tcode/8)}
 .param t1={floor(tcode/2)-2*floor(tcode/4)}
 .param t0={tcode-2*floor(tcode/2)}
-.option method=gear reltol=1e-4
+* reltol 1e-3 as in the thresholds bench, where it moved no switching point by more than 0.008 LSB
+.option method=gear reltol=1e-3
 
 vdd   vdd   0 {vdd}
 vrs   vrefs 0 {vref}
 rref  vrefs vref 100
-vcp   vcmps 0 {vcmpv}
-rcmp  vcmps vcmp 5k
+vpd   pds   0 0
+rpd   pds   pd 100
 
-* ---------------------------------------------------------------- OUT stand-in
-vout  outs 0 pwl(0 {vcm} 25n {vcm} 27n {vcm+level*vref/16})
-rout  outs out 2k
+* ---------------------------------------------------------------- compute units
+* Sixteen units of Cu on the line, bottom plates stepped down from VREF by the
+* level through 2 kohm, as counted cells do, and Cf of sixteen units.
+vbp   bps 0 pwl(0 {vref} 40n {vref} 42n {vref-level*vref/16})
+rbp   bps bp 2k
+xcu0  line bp  cap_cmim w=3.3u l=3.3u
+xcu1  line bp  cap_cmim w=3.3u l=3.3u
+xcu2  line bp  cap_cmim w=3.3u l=3.3u
+xcu3  line bp  cap_cmim w=3.3u l=3.3u
+xcu4  line bp  cap_cmim w=3.3u l=3.3u
+xcu5  line bp  cap_cmim w=3.3u l=3.3u
+xcu6  line bp  cap_cmim w=3.3u l=3.3u
+xcu7  line bp  cap_cmim w=3.3u l=3.3u
+xcu8  line bp  cap_cmim w=3.3u l=3.3u
+xcu9  line bp  cap_cmim w=3.3u l=3.3u
+xcu10 line bp  cap_cmim w=3.3u l=3.3u
+xcu11 line bp  cap_cmim w=3.3u l=3.3u
+xcu12 line bp  cap_cmim w=3.3u l=3.3u
+xcu13 line bp  cap_cmim w=3.3u l=3.3u
+xcu14 line bp  cap_cmim w=3.3u l=3.3u
+xcu15 line bp  cap_cmim w=3.3u l=3.3u
+xcf0  line out cap_cmim w=3.3u l=3.3u
+xcf1  line out cap_cmim w=3.3u l=3.3u
+xcf2  line out cap_cmim w=3.3u l=3.3u
+xcf3  line out cap_cmim w=3.3u l=3.3u
+xcf4  line out cap_cmim w=3.3u l=3.3u
+xcf5  line out cap_cmim w=3.3u l=3.3u
+xcf6  line out cap_cmim w=3.3u l=3.3u
+xcf7  line out cap_cmim w=3.3u l=3.3u
+xcf8  line out cap_cmim w=3.3u l=3.3u
+xcf9  line out cap_cmim w=3.3u l=3.3u
+xcf10 line out cap_cmim w=3.3u l=3.3u
+xcf11 line out cap_cmim w=3.3u l=3.3u
+xcf12 line out cap_cmim w=3.3u l=3.3u
+xcf13 line out cap_cmim w=3.3u l=3.3u
+xcf14 line out cap_cmim w=3.3u l=3.3u
+xcf15 line out cap_cmim w=3.3u l=3.3u
 
 * ---------------------------------------------------------------- controls
-vsp   smpps 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
-vsn   smpns 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
-vck   clks  0 pwl(0 {vdd} 90n {vdd} 90.2n 0)
+vrt   rsts  0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+vsn   smpns 0 pwl(0 {vdd} 35n {vdd} 35.2n 0)
+vsp   smpps 0 pwl(0 {vdd} 150n {vdd} 150.2n 0)
+vck   clks  0 pwl(0 {vdd} 212.5n {vdd} 212.7n 0)
 vd4   d4s   0 {vdd*b4}
 vd3   d3s   0 {vdd*b3}
 vd2   d2s   0 {vdd*b2}
@@ -43,6 +82,7 @@ vt3   t3s   0 {vdd*t3}
 vt2   t2s   0 {vdd*t2}
 vt1   t1s   0 {vdd*t1}
 vt0   t0s   0 {vdd*t0}
+xbrt  rst   rsts  vdd 0 sg13g2_buf_1
 xbsp  smpp  smpps vdd 0 sg13g2_buf_1
 xbsn  smpn  smpns vdd 0 sg13g2_buf_1
 xbck  clk   clks  vdd 0 sg13g2_buf_1
@@ -56,29 +96,38 @@ xbt2  trim2 t2s   vdd 0 sg13g2_buf_1
 xbt1  trim1 t1s   vdd 0 sg13g2_buf_1
 xbt0  trim0 t0s   vdd 0 sg13g2_buf_1
 
-* ---------------------------------------------------------------- DAC and comparator
+* ---------------------------------------------------------------- bias, OTA, DAC and comparator
+xbias pd vcm vcmp ibias vdd 0 vbn vcn vcp vfold vref revmac_bias
+xota  line out vcm rst pd ibias vdd 0 vbn vcn vcp vfold revmac_ota
 xdac  out vtp vtn smpp smpn dac0 dac1 dac2 dac3 dac4 vcmp vref vdd 0 revmac_cdac
 xcmp  vtn vtp clk smpp trim0 trim1 trim2 trim3 dec vref vdd 0 revmac_comparator
 cdec  dec 0 5f
 
 .control
 set num_threads=1
-save v(dec) v(vdd)
+save v(dec) v(vdd) v(line) v(vcm) v(out) v(vref)
 let centre = 7.5
 
-* untrimmed threshold over 6 LSB, then trim 15 within 1 LSB below it
-let lo = centre - 3
-let hi = centre + 3
+* ---------------------------------------------------------------- bisection
+* untrimmed threshold within 1.5 LSB, then trim 15 within 1 LSB below it
+let lo = centre - 1.5
+let hi = centre + 1.5
 let flips = vector(2)
+let steps = 8
 let k = 0
 while k < 2
   let n = 0
-  while n < 9
+  while n < steps
     let mid = (lo + hi)/2
     alterparam level = $&mid
     reset
-    tran 0.2n 130n
-    meas tran d find v(dec) at=129n
+    tran 0.2n 252n
+    meas tran d find v(dec) at=251.5n
+    meas tran lineat find v(line) at=18n
+    meas tran vcmat find v(vcm) at=18n
+    meas tran vrefat find v(vref) at=18n
+    meas tran outn find v(out) at=34.9n
+    meas tran outp find v(out) at=149.9n
     if d > mean(v(vdd))/2
       let hi = mid
     else
@@ -90,12 +139,24 @@ while k < 2
   alterparam tcode = 15
   let lo = flips[0] - 1.6
   let hi = flips[0] - 0.4
+  let steps = 7
   let k = k + 1
 end
 
+* The reset holds LINE at the OTA's own offset from VCM until 20 ns. Both
+* samples of OUT carry it, and their difference is the level step alone.
+let lsb = vrefat/16
+let ota_offset_mv = 1000*(lineat - vcmat)
+let ota_offset_lsb = (lineat - vcmat)/lsb
+let n_sample_offset_lsb = (outn - vcmat)/lsb
+let step_error_lsb = (outp - outn)/lsb - mid
 let offset_lsb = flips[0] - centre
 let trim_step_lsb = (flips[0] - flips[1])/7
 let offset_ratio = offset_lsb/(7*trim_step_lsb)
+echo "ota_offset_mv = $&ota_offset_mv"
+echo "ota_offset_lsb = $&ota_offset_lsb"
+echo "n_sample_offset_lsb = $&n_sample_offset_lsb"
+echo "step_error_lsb = $&step_error_lsb"
 echo "offset_lsb = $&offset_lsb"
 echo "trim_step_lsb = $&trim_step_lsb"
 echo "offset_ratio = $&offset_ratio"

@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # standby.py -- weights through write, read, power-down and wake
 # ----------------------------------------------------------------------------
-"""Writes a pattern through the periphery over the opposite initial weights,
-reads it back, writes its complement, powers down with CLK stopped, wakes and
-reads the complement back. Prints bit_errors over all 32 reads."""
+"""Writes an alternating pattern over its complement, back to back, and reads
+each of rows 0 to 3 just after rewriting its upper neighbour, which holds the
+opposite bit. Then writes the complement, powers down with CLK stopped, wakes
+and reads the complement back. Prints bit_errors over every read."""
 import os
 import pathlib
 import sys
@@ -13,15 +14,17 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from revmac import column, spice  # noqa: E402
 from revmac.column import PERIOD_NS  # noqa: E402
 
-PATTERN = 0xA5C3
+PATTERN = 0x5555
+NEIGHBOUR_ROWS = 4
 FIRST_ACCESS_NS = 1250.0
+ACCESS_CYCLES = 2
 POWER_DOWN_NS = 1000.0
 WAKE_NS = 1125.0
 
 
 def edge(index):
-    """Time of the rising CLK edge that takes access number index."""
-    return FIRST_ACCESS_NS + index * PERIOD_NS
+    """Time of the rising CLK edge that starts access slot number index."""
+    return FIRST_ACCESS_NS + index * ACCESS_CYCLES * PERIOD_NS
 
 
 def plan():
@@ -30,35 +33,42 @@ def plan():
     reads = []
     cursor = 0
 
-    def access(kind, word):
+    def access(kind, row, bit=0):
         nonlocal cursor
-        for row in range(16):
-            setup = edge(cursor) - PERIOD_NS / 2
-            stim.set_word("waddr", 4, setup, row)
-            stim.set("we", setup, kind == "write")
-            stim.set("re", setup, kind == "read")
-            if kind == "write":
-                stim.set("wdata", setup, (word >> row) & 1)
-            else:
-                # RDATA is registered one edge after the access cycle
-                reads.append((edge(cursor + 1) + PERIOD_NS / 2, (word >> row) & 1))
-            cursor += 1
-        stim.set("we", edge(cursor) - PERIOD_NS / 2, 0)
-        stim.set("re", edge(cursor) - PERIOD_NS / 2, 0)
+        setup = edge(cursor) - PERIOD_NS / 2
+        stim.set_word("waddr", 4, setup, row)
+        stim.set("we", setup, kind == "write")
+        stim.set("re", setup, kind == "read")
+        if kind == "write":
+            stim.set("wdata", setup, bit)
+        else:
+            # RDATA is registered one edge after the access cycle
+            reads.append((edge(cursor) + 1.5 * PERIOD_NS, bit))
+        # WE and RE are requests of one cycle, taken once
+        stim.set("we", setup + PERIOD_NS, 0)
+        stim.set("re", setup + PERIOD_NS, 0)
         cursor += 1
 
-    access("write", PATTERN)
-    access("read", PATTERN)
-    access("write", ~PATTERN & 0xFFFF)
+    def bit(word, row):
+        return (word >> row) & 1
+
+    for row in range(16):
+        access("write", row, bit(PATTERN, row))
+    for row in range(NEIGHBOUR_ROWS):
+        access("write", row + 1, bit(PATTERN, row + 1))
+        access("read", row, bit(PATTERN, row))
+    for row in range(16):
+        access("write", row, bit(~PATTERN, row))
 
     down = edge(cursor)
     up = down + POWER_DOWN_NS
     stim.set("pd", down, 1)
     stim.set("pd", up, 0)
     gap = (down + PERIOD_NS / 2, up)
-    cursor += int((POWER_DOWN_NS + WAKE_NS) // PERIOD_NS) + 1
+    cursor += int((POWER_DOWN_NS + WAKE_NS) // (ACCESS_CYCLES * PERIOD_NS)) + 1
 
-    access("read", ~PATTERN & 0xFFFF)
+    for row in range(16):
+        access("read", row, bit(~PATTERN, row))
     stop = edge(cursor) + PERIOD_NS
     return stim, reads, stop, gap
 

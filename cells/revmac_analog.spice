@@ -18,7 +18,7 @@ xrow   sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel
 +      wen_a wbit_a pchb_a sae_a bl blb
 +      il0 il1 il2 il3 il4 il5 il6 il7 il8 il9 il10 il11 il12 il13 il14 il15
 +      wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+      sense vref vdd vss revmac_rowdrv
++      sense vref vbn vdd vss revmac_rowdrv
 xcdac  out vtp vtn smpp_a smpn_a dac0_a dac1_a dac2_a dac3_a dac4_a vcmp vref vdd vss revmac_cdac
 * the comparator's inp is side N, so dec is high when the level is above the trial threshold
 xcmp   vtn vtp cmpclk smpp_a trim0 trim1 trim2 trim3 dec vref vdd vss revmac_comparator
@@ -34,7 +34,7 @@ xpdinv pdb pd vdd vss sg13g2_inv_1
 xtie   wake_hi vdd vss sg13g2_tiehi
 xwake1 wake1 clk wake_hi pdb vdd vss sg13g2_dfrbpq_1
 xwake2 awake clk wake1 pdb vdd vss sg13g2_dfrbpq_1
-xirst  rstl rstn awake vdd vss sg13g2_and2_1
+xirst    rstl      rstn      awake vdd vss sg13g2_and2_1
 
 * ---------------------------------------------------------------- isolation gates, always on
 xisel0   sel_a0 sel0 awake vdd vss sg13g2_and2_1
@@ -76,15 +76,23 @@ xicmp   cmpen_a cmpen awake vdd vss sg13g2_and2_1
 xclkinv clkb clk vdd vss sg13g2_inv_1
 xcmpclk cmpclk cmpen_a clkb vdd vss sg13g2_nand2_1
 
-* ---------------------------------------------------------------- switch drivers
-xdrst    rst_a rst vdd vss sg13g2_buf_1
-xdsmpn   smpn_a smpn vdd vss sg13g2_buf_1
-xdsmpp   smpp_a smpp vdd vss sg13g2_buf_1
-xddac0   dac0_a dac0 vdd vss sg13g2_buf_1
-xddac1   dac1_a dac1 vdd vss sg13g2_buf_1
-xddac2   dac2_a dac2 vdd vss sg13g2_buf_1
-xddac3   dac3_a dac3 vdd vss sg13g2_buf_1
-xddac4   dac4_a dac4 vdd vss sg13g2_buf_1
-xdwbit   wbit_a wbit vdd vss sg13g2_buf_1
-xdpchb   pchb_a pchb vdd vss sg13g2_buf_1
+* ---------------------------------------------------------------- held high while asleep
+* A pair of NAND2s gives sig OR NOT awake. The reset switch and both CDACs stay in their
+* idle state (reset closed, tracking), and pchb high holds the bit line precharge off.
+xirsta   rst_inv   rst       awake vdd vss sg13g2_nand2_1
+xirstb   rst_a     rst_inv   awake vdd vss sg13g2_nand2_1
+xismpna  smpn_inv  smpn      awake vdd vss sg13g2_nand2_1
+xismpnb  smpn_a    smpn_inv  awake vdd vss sg13g2_nand2_1
+xismppa  smpp_inv  smpp      awake vdd vss sg13g2_nand2_1
+xismppb  smpp_a    smpp_inv  awake vdd vss sg13g2_nand2_1
+xipchba  pchb_inv  pchb      awake vdd vss sg13g2_nand2_1
+xipchbb  pchb_a    pchb_inv  awake vdd vss sg13g2_nand2_1
+
+* ---------------------------------------------------------------- held low while asleep
+xidac0   dac0_a    dac0      awake vdd vss sg13g2_and2_1
+xidac1   dac1_a    dac1      awake vdd vss sg13g2_and2_1
+xidac2   dac2_a    dac2      awake vdd vss sg13g2_and2_1
+xidac3   dac3_a    dac3      awake vdd vss sg13g2_and2_1
+xidac4   dac4_a    dac4      awake vdd vss sg13g2_and2_1
+xiwbit   wbit_a    wbit      awake vdd vss sg13g2_and2_1
 .ends revmac_analog

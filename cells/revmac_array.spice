@@ -94,27 +94,8 @@ xdummy25  vss vss cap_cmim w=3.3u l=3.3u   $ unit size, same etch as the core
 xdummy26  vss vss cap_cmim w=3.3u l=3.3u   $ unit size, same etch as the core
 xdummy27  vss vss cap_cmim w=3.3u l=3.3u   $ unit size, same etch as the core
 
-* ---------------------------------------------------------------- estimated wiring
-* Estimates until the array is extracted: line and bit line routing, and 0.05 fF
-* from each input line to the compute line, the shielding budget of the layout.
-cwire_line line vss 5f
-cwire_bl   bl   vss 3f
-cwire_blb  blb  vss 3f
-ccouple0   il0   line 0.05f
-ccouple1   il1   line 0.05f
-ccouple2   il2   line 0.05f
-ccouple3   il3   line 0.05f
-ccouple4   il4   line 0.05f
-ccouple5   il5   line 0.05f
-ccouple6   il6   line 0.05f
-ccouple7   il7   line 0.05f
-ccouple8   il8   line 0.05f
-ccouple9   il9   line 0.05f
-ccouple10  il10  line 0.05f
-ccouple11  il11  line 0.05f
-ccouple12  il12  line 0.05f
-ccouple13  il13  line 0.05f
-ccouple14  il14  line 0.05f
-ccouple15  il15  line 0.05f
+* ---------------------------------------------------------------- wiring
+* Wire loads and couplings come from the extraction of the drawn array (layout key
+* in the column's configuration), so this schematic holds devices only.
 
 .ends revmac_array

@@ -6,43 +6,81 @@
 + wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + wen wdata pchb sae bl blb il0 il1 il2 il3 il4 il5 il6 il7 il8 il9
 + il10 il11 il12 il13 il14 il15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
-+ wl10 wl11 wl12 wl13 wl14 wl15 rdata vref vdd vss
++ wl10 wl11 wl12 wl13 wl14 wl15 rdata vref vbn vdd vss
 
 * ---------------------------------------------------------------- input line drivers
-* The PMOS sources sit on VREF, and their shared well is tied to VREF as well, because
-* a well at VDD would lift the threshold above the 0.55 V of gate drive at ss.
-xilup0   il0   sel0   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn0   il0   sel0   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup1   il1   sel1   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn1   il1   sel1   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup2   il2   sel2   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn2   il2   sel2   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup3   il3   sel3   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn3   il3   sel3   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup4   il4   sel4   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn4   il4   sel4   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup5   il5   sel5   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn5   il5   sel5   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup6   il6   sel6   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn6   il6   sel6   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup7   il7   sel7   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn7   il7   sel7   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup8   il8   sel8   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn8   il8   sel8   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup9   il9   sel9   vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn9   il9   sel9   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup10  il10  sel10  vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn10  il10  sel10  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup11  il11  sel11  vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn11  il11  sel11  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup12  il12  sel12  vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn12  il12  sel12  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup13  il13  sel13  vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn13  il13  sel13  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup14  il14  sel14  vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn14  il14  sel14  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
-xilup15  il15  sel15  vref vref sg13_lv_pmos w=1u    l=0.3u   $ VSG 0.55 V, Cu back within 1 mV of VREF in 34 ns at ss
-xildn15  il15  sel15  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, full VDD drive still grounds Cu in about 1 ns
+* Each IL falls as a current ramp that the OTA can follow, because a hard edge threw
+* LINE below ground and OUT towards VDD. The ramp current is a copy of the bias unit
+* (xmn1 of revmac_bias), so it follows the OTA's own slew current over corners, and it
+* stops in power-down with the bias. The switches sit at IL and the current devices at
+* the rails, so the current devices keep their gate-source voltage and inject no
+* channel charge into IL. IL rises from xilup at VSG = VREF, which also holds IL at
+* VREF when idle. The PMOS wells sit on VREF, because a well at VDD would lift the
+* threshold above that drive at ss.
+xilsw0   il0   sel0   ilp0   vref sg13_lv_pmos w=0.5u l=0.3u  $ L 0.3 has the lowest VT at ss
+xilup0   ilp0   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u  $ IL within 1 mV of VREF 300 ns after release at ss -40 C
+xildn0   il0   sel0   ilm0   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs0   ilm0   vbn    vss    vss  sg13_lv_nmos w=1u l=2u  $ one bias unit, IL down in 110 ns at ss -40 C
+xilsw1   il1   sel1   ilp1   vref sg13_lv_pmos w=0.5u l=0.3u
+xilup1   ilp1   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn1   il1   sel1   ilm1   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs1   ilm1   vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw2   il2   sel2   ilp2   vref sg13_lv_pmos w=0.5u l=0.3u
+xilup2   ilp2   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn2   il2   sel2   ilm2   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs2   ilm2   vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw3   il3   sel3   ilp3   vref sg13_lv_pmos w=0.5u l=0.3u
+xilup3   ilp3   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn3   il3   sel3   ilm3   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs3   ilm3   vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw4   il4   sel4   ilp4   vref sg13_lv_pmos w=0.5u l=0.3u
+xilup4   ilp4   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn4   il4   sel4   ilm4   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs4   ilm4   vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw5   il5   sel5   ilp5   vref sg13_lv_pmos w=0.5u l=0.3u
+xilup5   ilp5   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn5   il5   sel5   ilm5   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs5   ilm5   vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw6   il6   sel6   ilp6   vref sg13_lv_pmos w=0.5u l=0.3u
+xilup6   ilp6   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn6   il6   sel6   ilm6   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs6   ilm6   vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw7   il7   sel7   ilp7   vref sg13_lv_pmos w=0.5u l=0.3u
+xilup7   ilp7   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn7   il7   sel7   ilm7   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs7   ilm7   vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw8   il8   sel8   ilp8   vref sg13_lv_pmos w=0.5u l=0.3u
+xilup8   ilp8   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn8   il8   sel8   ilm8   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs8   ilm8   vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw9   il9   sel9   ilp9   vref sg13_lv_pmos w=0.5u l=0.3u
+xilup9   ilp9   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn9   il9   sel9   ilm9   vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs9   ilm9   vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw10  il10  sel10  ilp10  vref sg13_lv_pmos w=0.5u l=0.3u
+xilup10  ilp10  vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn10  il10  sel10  ilm10  vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs10  ilm10  vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw11  il11  sel11  ilp11  vref sg13_lv_pmos w=0.5u l=0.3u
+xilup11  ilp11  vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn11  il11  sel11  ilm11  vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs11  ilm11  vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw12  il12  sel12  ilp12  vref sg13_lv_pmos w=0.5u l=0.3u
+xilup12  ilp12  vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn12  il12  sel12  ilm12  vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs12  ilm12  vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw13  il13  sel13  ilp13  vref sg13_lv_pmos w=0.5u l=0.3u
+xilup13  ilp13  vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn13  il13  sel13  ilm13  vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs13  ilm13  vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw14  il14  sel14  ilp14  vref sg13_lv_pmos w=0.5u l=0.3u
+xilup14  ilp14  vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn14  il14  sel14  ilm14  vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs14  ilm14  vbn    vss    vss  sg13_lv_nmos w=1u l=2u
+xilsw15  il15  sel15  ilp15  vref sg13_lv_pmos w=0.5u l=0.3u
+xilup15  ilp15  vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
+xildn15  il15  sel15  ilm15  vss  sg13_lv_nmos w=0.15u l=0.13u
+xilcs15  ilm15  vbn    vss    vss  sg13_lv_nmos w=1u l=2u
 
 * ---------------------------------------------------------------- word line buffers
 xwlan0   wlb0   wle0   vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, load is one buffer gate

@@ -10,6 +10,9 @@ the plan and the specification. The table below gives each failing case, its
 severity, the fix and the run or test that shows it. A run named here is a
 bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
 
+Cases T1 to T8 come from a reading of the whole column after its first
+landing, with its sign-off run on a clean clone.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -47,9 +50,9 @@ bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
        drained its floating plate.
      - medium
      - Reads and writes wait until no operation runs (one request is held
-       over). The gate NMOS of each cell is minimum width. Its length is
-       0.13 um, not 0.3 um, because the longer device leaked 7.5 times more
-       at ff 85 C in the kit's models (design notes, section 1.2).
+       over). The gate NMOS of each cell is a thick-oxide device, because
+       every thin-oxide size leaked too much at ff 85 C (design notes,
+       sections 1.2 and 1.14).
      - ``column`` at ff_1p32V_85C. The logic bench is not built yet.
    * - R5
      - DONE marked only a changed code.
@@ -125,3 +128,70 @@ bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
      - The loop-gain bench runs all weights 0 and all weights 1 at three
        output levels and prints the lowest margin as pm_deg.
      - ``loopgain`` at every corner.
+   * - T1
+     - The sign-off took 64 to 75 minutes on 8 cores before anything was
+       drawn, and the column bench ran two ngspice processes in one
+       worker.
+     - high
+     - The column bench runs one ngspice at a time. Simulator settings were
+       measured on level runs and kept only where codes and thresholds did
+       not move (design notes, section 4). Every bench has a CPU budget
+       from its measured cost.
+     - The CI run of this change: wall time and the CPU minutes of each
+       bench in the design notes, section 4.
+   * - T2
+     - The trim was searched on a deck of the CDAC and comparator alone,
+       whose mismatch draw is not the column's.
+     - high
+     - The column bench converts level 8 at trim codes 0 to 15 in a
+       whole-column deck of the same netlist as runs A and B, and sets
+       TRIM to the centre of the window of codes that decode it. Each deck
+       prints the threshold shift of one comparator input device and one
+       CDAC switch, and the bench stops if they differ between decks.
+     - ``column``, and the stretch row ``decode_mismatch`` (20 samples at
+       ss_1p08V_m40C).
+   * - T3
+     - No figure showed how close each decision comes to its threshold.
+     - medium
+     - The thresholds bench bisects the switching point of the CDAC and
+       comparator at each half level from -0.5 to 16.5 and prints its error
+       and the comparator's input common mode.
+     - ``thresholds`` at every corner, row ``threshold_error`` of the
+       project's own.
+   * - T4
+     - Signals from the gated logic rail reached always-on buffers without
+       isolation.
+     - medium
+     - rst, smpn, smpp and pchb are held high, and dac[4:0] and wbit low,
+       by always-on gates on awake (design notes, section 1.17).
+     - ``leakage`` at ff_1p32V_85C, which prints the logic rail's level
+       beside pd_current_ua.
+   * - T5
+     - WL, WEN and SAE ended on the edge that changed the write data and
+       address.
+     - medium
+     - The pulses are registered and end one cycle before address or data
+       can change. An access takes two cycles (design notes, section 1.18).
+     - ``standby`` at every corner: back-to-back writes of alternating
+       data, and reads of rows 0 to 3 just after writing the neighbour's
+       opposite bit.
+   * - T6
+     - The worst case of floating plates was not run.
+     - medium
+     - The gate NMOS of the bit cell is a thick-oxide device, which leaks
+       40 times less (design notes, section 1.14).
+     - ``floating`` at every corner (W = 0001, X = FFFE and FFFF), row
+       ``floating_plates`` of the project's own.
+   * - T7
+     - LINE and OUT left the rails at the input-line edges.
+     - medium
+     - Each IL falls as a ramp of one bias unit and rises through a
+       current-limited PMOS (design notes, sections 1.13 and 1.16).
+     - ``transfer`` at every corner, rows ``line_above_ground``,
+       ``out_below_vdd`` and ``out_above_ground``, and the crossing runs.
+   * - T8
+     - The development decks were not product benches.
+     - low
+     - Not built yet. The model's block benches, which replace the decks
+       in ``benches/dev``, come with the model.
+     - Stands in ``signoff/pending`` under the model.

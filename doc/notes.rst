@@ -10,7 +10,9 @@ Where the figures come from: entries 1.1 to 2.8 report development runs of
 it stood then, at the corner that each entry names (typical where it names
 none). Only 1.2 names its bench. The command lines and logs of those runs
 were not kept, so their figures record what was seen and cannot be traced
-to a run. Entries 2.9 and 2.10 name their runs.
+to a run. Entries 2.9 and 2.10 name their runs. Entries 1.13 and later, and
+the sections on layout and sign-off time, give the command that made each
+figure, run on the working tree of the change that they describe.
 
 1 Circuits
 ----------
@@ -28,14 +30,12 @@ to a run. Entries 2.9 and 2.10 name their runs.
    with length at this width (0.375 V at 0.13 um, 0.24 V at 0.3 um), so at
    ff 1.32 V 85 C the 0.3 um device leaked 2.66 nA against 0.35 nA at
    0.13 um (``benches/dev/bitcell_leak.sp``). The gate NMOS is 0.15/0.13 um.
+   Entry 1.14 replaced it by a thick-oxide device.
 
 1.3 Floating W = 0 plates at the fast corner
-   A W = 0 plate drifts towards VDD (1.07 V at ff 1.32 V 85 C) through the
-   junction of the gate PMOS, whose well is at VDD. Each row with X = 1 and
-   W = 0 then loses about 0.01 LSB between IL falling and the P sample, so
-   fifteen such rows would take 0.15 LSB against a budget of 0.05 LSB. This
-   is still open. The column bench at ff 1.32 V 85 C has four such rows in
-   run A.
+   A W = 0 plate drifts through the leakage of its gate NMOS once IL falls.
+   Fifteen such rows would take 0.15 LSB against a budget of 0.05 LSB. This
+   entry stayed open until 1.14 closed it.
 
 1.4 Power-down clamp on LINE
    A clamp NMOS from LINE to ground in power-down leaked 4 nA at ff 85 C even
@@ -84,6 +84,80 @@ to a run. Entries 2.9 and 2.10 name their runs.
    Side N's bottom plates follow the SAR register from the N sample on, so a
    register still holding the last code moved them at the sample edge. The
    register now returns to 10000 after the last decision and rests there.
+
+1.13 LINE and OUT outside the rails at the input-line edges
+   With IL switched by hard edges, LINE fell to -0.15 V and OUT to -0.1 V
+   at level 16 as IL fell, and OUT rose to 1.04 V as IL returned (transfer
+   bench at fs_1p08V_85C, first landing). Each IL now falls as a current
+   ramp and rises through a current-limited PMOS from VREF. The first ramp
+   was a copy of a long PMOS from VDD, about 0.1 uA a row. On the
+   schematic with estimated wire loads it held LINE at 0.112 V and OUT at
+   0.180 to 0.872 V at tt (1.14 and 1.16 give its later form). The transfer
+   bench prints LINE's lowest and OUT's highest and lowest values at level
+   16, and three rows of the project's own hold them (line_above_ground,
+   out_below_vdd, out_above_ground).
+
+1.14 Floating plates closed by a thick-oxide gate
+   The floating-plate bench (W = 0001, X = FFFE and FFFF) gave 0.136 LSB at
+   ff_1p32V_85C with the thin-oxide gate NMOS. The plates of W = 0 rows sat
+   near 0.28 V and fell by 3.4 mV in the 190 ns from the IL edge to the P
+   sample, which is the gate NMOS leaking into its grounded IL. A PMOS well
+   tied to the plate made it worse (0.31 LSB), because the IL junction
+   then coupled into the plate. A thick-oxide NMOS (sg13_hv_nmos) leaks 4.5
+   pA against 286 pA for the 0.15/0.13 um thin-oxide device at 0.3 V, ff
+   1.32 V 85 C. With it the schematic gave 0.0015 LSB without the coupling
+   estimate, and the extracted array gives 0.0104 LSB (``signoff sim
+   signoff/revmac.toml floating --corner ff_1p32V_85C --samples 0``). The
+   cell stays 8T. The plan's rule of thin-oxide transistors only does not
+   hold for this device.
+
+1.15 Thick-oxide gate too weak at the slow corner
+   At 0.3/0.45 um the thick-oxide gate passed 0.16 uA at VGS 0.83 V at
+   ss 1.08 V -40 C. The extracted array then gave a full scale of 0.325 V
+   in the transfer bench, because the plates lagged IL by up to 0.2 V and
+   had not reached ground at the P sample. At 1 um it passes 1.2 uA there
+   and leaks 7.4 pA at ff 85 C.
+
+1.16 Input-line ramp too slow on the extracted array
+   The extracted array adds 8 fF of wiring to each IL. The first ramp (1.13)
+   then took about 150 ns to fall at tt and the transfer bench gave an INL
+   of 0.033 step at tt and a full scale of 0.398 V at ss. IL also rose too
+   slowly at ss, through two minimum PMOS at VSG = VREF, and stood at 0.505
+   V at the next N sample. The ramp current is now one unit of the bias
+   (NMOS 1/2 um on vbn, like xmn1), about 0.13 uA a row at ss -40 C, so it
+   tracks the OTA's own bias and stops in power-down. IL falls in 110 ns at
+   ss -40 C. The rising PMOS are 0.5/0.3 um, and IL is back at VREF within
+   300 ns. On the extracted array the transfer bench gives, at level 16,
+   LINE at 0.158 V (ss), 0.137 V (ff) and 0.123 V (fs), OUT at most 0.869 V
+   (ff), and a full scale of 0.548 V at ss. Those figures come from the
+   decks of ``signoff sim signoff/revmac.toml transfer --corner C
+   --samples 0`` with these sizes put into the extracted netlist by hand
+   (1 um gate NMOS included), before the layout was redrawn. The figures of
+   the redrawn array are in the README.
+
+1.17 Isolation of every crossing from the logic rail
+   rst, smpn, smpp, dac[4:0], wbit and pchb reached kit buffers on VDD
+   straight from the gated logic rail. Each now passes an always-on gate
+   held by awake: the reset switch and both CDACs rest in their idle state
+   (rst, smpn and smpp high) and pchb is held high, through two NAND2 each,
+   while the DAC bits and wbit are held low by AND2. The leakage bench
+   prints the logic rail's level in power-down, 8.6 mV at ff_1p32V_85C,
+   with pd_current_ua at 0.63 uA (schematic array, ``signoff sim
+   signoff/revmac.toml leakage --corner ff_1p32V_85C --samples 0``).
+
+1.18 Weight access pulses ending on the data edge
+   WL, WEN and SAE were decoded from registers and a half-cycle marker, and
+   the address and write data changed on the rising edge that ended them.
+   Each pulse is now the XOR of a falling-edge toggle register and its
+   rising-edge copy, so it starts and ends on a register edge with one
+   flip-flop changing at a time. An access takes two cycles. The pulses run
+   in the low half of the first, end at the rising edge that starts the
+   second, precharge returns at its falling edge, and the address and data
+   can change at the rising edge after that. The margin from the end of a
+   pulse to a change of address or data is one CLK cycle (125 ns), and to
+   the precharge half a cycle. One access every two cycles replaces the
+   plan's one a cycle, and a request that arrives during an access is held
+   one deep.
 
 2 Benches and tools
 -------------------
@@ -172,3 +246,42 @@ to a run. Entries 2.9 and 2.10 name their runs.
    clean RTL gives 0 unknown outputs and exits 0; the planted fault
    ``logic_code_unreset`` on a copy gives 105; a copy with the READY
    condition inverted fails with the line named.
+
+3 Layout
+--------
+
+The figures of this section come from ``signoff run
+signoff/revmac_array.toml`` (DRC, LVS, capacitance extraction and the row
+row_step) and from ``make rules``, on the working tree of each step.
+
+3.1 Metal1 pads under the minimum area
+   The first drawing gave 128 violations of M1.d, the minimum area of
+   Metal1, at the contact pads of the bit-cell devices. The pads are now
+   0.32 um square.
+
+3.2 Input line coupled to the plates and bit lines coupled to each other
+   The first track order coupled each IL by 4.7 fF to its own bottom plate
+   and bl to blb by 73 fF. Reordering the tracks of the bit cell brought
+   them to 0.244 fF and 7.4 fF. The thick-oxide gate (1.14) put its drain
+   further from the source (0.190 fF), and a grounded Metal1 stripe over
+   the poly of both compute gates, between the IL and plate stripes and
+   tied to the ground track, brings it to 0.021 fF. A grounded track
+   between the IL and plate tracks did not help, because the coupling was
+   between the device stripes.
+
+3.3 Row-step bench at the slow corner
+   The array's own row measured each row's charge step on the rising IL
+   edge, which at ss had not settled and gave 0.078 step against 0.02. The
+   bench now measures the falling edge after 420 ns of settling, as the
+   column does, and gives 0.0013 to 0.0018 step at tt, ss and ff.
+
+3.4 Load on OUT
+   The feedback units' top plates on TopMetal1 first loaded OUT with 96
+   fF to ground. Slots of 0.8 um in the shield under them cut it to 74 fF.
+
+3.5 Estimated wiring against LVS
+   LVS refuses the ideal capacitors with which the schematic of the array
+   estimated its wiring (cwire and ccouple). They are gone from
+   ``cells/revmac_array.spice``, and ``signoff/revmac.toml`` gives the array
+   its layout, so every bench that holds the array simulates its
+   capacitance extraction.

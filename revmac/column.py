@@ -104,7 +104,7 @@ def weight_ic(weights, prefix="xcol.xarray"):
 
 
 def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
-         clock_gaps=(), saves=(), extra="", control=""):
+         clock_gaps=(), saves=(), extra="", control="", options="method=gear reltol=1e-4"):
     """A whole-column deck. logic is "cosim" or "cells"."""
     inputs = bits(INPUTS)
     outputs = bits(OUTPUTS)
@@ -149,7 +149,6 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
     if weights is not None:
         lines += ["", "* ---------------------------------------------------------------- weights",
                   weight_ic(weights)]
-    options = "method=gear reltol=1e-4"
     if logic == "cells":
         # With the kit-cell logic the step collapsed at the VREF rail without a
         # 1 Tohm path from every node, which adds about 1 pA a node.

@@ -49,32 +49,6 @@ def run(deck_text, workdir, name="run", timeout=1800):
     return check(deck, result.returncode, result.stdout + result.stderr)
 
 
-def run_parallel(jobs, workdir, timeout=3600):
-    """Runs {folder name: deck text} at once, one ngspice each, in workdir/NAME."""
-    started = []
-    for name, text in jobs.items():
-        deck = prepare(text, pathlib.Path(workdir) / name, name)
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        started.append((deck, process))
-    logs = {}
-    errors = []
-    for deck, process in started:
-        try:
-            output, _ = process.communicate(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            errors.append(f"{deck}: timed out after {timeout} s")
-            continue
-        try:
-            logs[deck.stem] = check(deck, process.returncode, output)
-        except SpiceError as error:
-            errors.append(str(error))
-    if errors:
-        raise SpiceError("; ".join(errors))
-    return logs
-
-
 def bench_main(name, main):
     """Runs a bench's main(); any failure prints one line naming the bench and exits 1.
     Every project error (SpiceError, LoopGainError) is a RuntimeError."""

@@ -62,21 +62,6 @@ module revmac_ctrl #(
             wake_count <= wake_count + 1'b1;
         end
 
-    // ------------------------------------------------------------ half-cycle marker
-    // low_half is 1 while CLK is low, rebuilt from a posedge and a negedge toggle
-    // so that the clock reaches only clock pins.
-    logic toggle_rise, toggle_fall, low_half;
-
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) toggle_rise <= 1'b0;
-        else        toggle_rise <= ~toggle_rise;
-
-    always_ff @(negedge clk or negedge run_n)
-        if (!run_n) toggle_fall <= 1'b0;
-        else        toggle_fall <= toggle_rise;
-
-    assign low_half = ~(toggle_rise ^ toggle_fall);
-
     // ------------------------------------------------------------ phase sequencer
     // phase counts cycles 0 to 7 of an operation while busy is set. Every phase
     // output is registered from the next state, so none can glitch.
@@ -175,17 +160,19 @@ module revmac_ctrl #(
     assign sel = (line_rise_window & line_fall_window) ? x_held : 16'h0000;
 
     // ------------------------------------------------------------ weight access
-    // An access waits while an operation runs, one deep. The bit lines precharge
-    // in the high half of the access cycle; WL and the write or sense act in its
-    // low half, and the read bit is taken at the next rising edge.
+    // An access takes two cycles and waits while an operation runs, one deep. In its
+    // first cycle the bit lines precharge in the high half and WL with the write or
+    // sense pulse acts in the low half. The pulses end at the rising edge that starts
+    // the second cycle, the precharge returns at its falling edge, and the address and
+    // write data change at the earliest on the rising edge after that.
     logic       pend_valid, pend_write, pend_data;
     logic [3:0] pend_addr;
     logic       acc_valid, acc_write, acc_data;
     logic [3:0] acc_addr;
-    logic       take_new, take_pend, access_now;
+    logic       take_new, take_pend;
 
-    assign take_pend = pend_valid && !busy_next;
-    assign take_new  = (we || re) && ready && !busy_next && !pend_valid;
+    assign take_pend = pend_valid && !busy_next && !acc_valid;
+    assign take_new  = (we || re) && ready && !busy_next && !acc_valid && !pend_valid;
 
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
@@ -211,28 +198,58 @@ module revmac_ctrl #(
             acc_addr  <= '0;
         end else begin
             acc_valid <= take_pend || take_new;
-            acc_write <= take_pend ? pend_write : we;
-            acc_data  <= take_pend ? pend_data  : wdata;
-            acc_addr  <= take_pend ? pend_addr  : waddr;
+            if (take_pend) begin
+                acc_write <= pend_write;
+                acc_data  <= pend_data;
+                acc_addr  <= pend_addr;
+            end else if (take_new) begin
+                acc_write <= we;
+                acc_data  <= wdata;
+                acc_addr  <= waddr;
+            end
         end
 
-    assign access_now = acc_valid;
+    // ------------------------------------------------------------ access pulses
+    // Each pulse is the XOR of a falling-edge toggle and its rising-edge copy, so it
+    // starts and ends on a register edge and one flip-flop changes at a time.
+    logic [15:0] wl_fall, wl_rise;
+    logic        wen_fall, wen_rise, sae_fall, sae_rise, pch_off;
 
-    logic acc_low;
-    assign acc_low = access_now & low_half;
-
-    always_comb begin
-        wle = '0;
-        if (acc_low) wle[acc_addr] = 1'b1;
-    end
-
-    assign wen  = acc_low & acc_write;
-    assign wbit = acc_data;
-    assign sae  = acc_low & ~acc_write;
-    assign pchb = acc_low;
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) begin
+            wl_fall  <= '0;
+            wen_fall <= 1'b0;
+            sae_fall <= 1'b0;
+            pch_off  <= 1'b0;
+        end else begin
+            pch_off <= acc_valid;
+            if (acc_valid) begin
+                wl_fall[acc_addr] <= ~wl_fall[acc_addr];
+                if (acc_write) wen_fall <= ~wen_fall;
+                else           sae_fall <= ~sae_fall;
+            end
+        end
 
     always_ff @(posedge clk or negedge run_n)
-        if (!run_n)                       rdata <= 1'b0;
-        else if (access_now && !acc_write) rdata <= sense;
+        if (!run_n) begin
+            wl_rise  <= '0;
+            wen_rise <= 1'b0;
+            sae_rise <= 1'b0;
+        end else begin
+            wl_rise  <= wl_fall;
+            wen_rise <= wen_fall;
+            sae_rise <= sae_fall;
+        end
+
+    assign wle  = wl_fall ^ wl_rise;
+    assign wen  = wen_fall ^ wen_rise;
+    assign sae  = sae_fall ^ sae_rise;
+    assign pchb = pch_off;
+    assign wbit = acc_data;
+
+    // the sense latch holds its bit after SAE falls, so it is taken on the same edge
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n)                     rdata <= 1'b0;
+        else if (acc_valid && !acc_write) rdata <= sense;
 
 endmodule
