@@ -5,11 +5,12 @@
 """Runs the whole column with the logic in d_cosim and checks that level n of
 the popcount decodes to code n + 8.
 
-The trim is searched on the column itself. A first run converts level 8
-sixteen times, at trim codes 0 to 15, and TRIM is set to the centre of the
-window of codes that decode it. Runs A and B then take the 17 levels at that
-trim. All three decks hold the same instances in the same order, so ngspice
-draws the same mismatch for each. Every deck prints the threshold shift of
+The trim is searched on the column itself. A first run converts level 8 at
+the even trim codes, a second at the odd codes beside the window that they
+show, and TRIM is set to the centre of the window of codes that decode it.
+Runs A and B then take the 17 levels at that trim. All four decks hold the
+same instances in the same order, so ngspice draws the same mismatch for
+each. Every deck prints the threshold shift of
 one input device of the comparator and of one CDAC switch, and the bench
 stops when the decks disagree.
 
@@ -38,11 +39,11 @@ TRIM_CODES = 16
 TRIM_LEVEL = 8
 TRIM_WEIGHTS = RUNS["a"][0]
 
-# reltol=1e-3 gave the same codes as 1e-4 in 0.48 of the CPU time, and
-# thresholds within 0.02 LSB at ss and ff. KLU gave no gain here. A deck whose
-# step collapses at 1e-3 (seen once at VREF, ss sample 2) is run again at 1e-4.
-OPTIONS = "method=gear reltol=1e-3"
-FALLBACK_OPTIONS = "method=gear reltol=1e-4"
+# Run B at ss gave the same codes at reltol 1e-3 as at 1e-4 in 0.56 of the CPU
+# time, and KLU took 0.82 of that again. A deck whose step collapses at 1e-3 is
+# run again at 1e-4.
+OPTIONS = "method=gear reltol=1e-3 klu"
+FALLBACK_OPTIONS = "method=gear reltol=1e-4 klu"
 COLLAPSE = re.compile(r"timestep too small", re.I)
 
 # ---------------------------------------------------------------- mismatch probes
@@ -128,19 +129,33 @@ def run_codes(name, make_deck, workdir, count, vdd, probes, fallbacks):
     return [code for _, code in codes]
 
 
-def trim_window(codes, wanted):
-    """(lowest, highest) trim code of the longest run of codes that decode wanted."""
+def edge_codes(found, wanted):
+    """Odd trim codes to convert after the even ones: the two beside the longest
+    run of even codes that decode, or every odd code where none decodes."""
+    low, high = trim_window(found, wanted, required=False) or (None, None)
+    if low is None:
+        return list(range(1, TRIM_CODES, 2))
+    return [code for code in (low - 1, high + 1) if 0 <= code < TRIM_CODES]
+
+
+def trim_window(found, wanted, required=True):
+    """(lowest, highest) trim code of the widest run of converted codes, in code
+    order, that all decode wanted. A code left out between two that decode is
+    taken to decode too, since the threshold moves monotonically with trim."""
     best = None
     start = None
-    for trim, code in enumerate(list(codes) + [None]):
-        if code == wanted and start is None:
-            start = trim
-        elif code != wanted and start is not None:
-            if best is None or trim - 1 - start > best[1] - best[0]:
-                best = (start, trim - 1)
+    tested = sorted(found)
+    for index, code in enumerate(tested + [None]):
+        hit = code is not None and found[code] == wanted
+        if hit and start is None:
+            start = code
+        elif not hit and start is not None:
+            end = tested[index - 1]
+            if best is None or end - start > best[1] - best[0]:
+                best = (start, end)
             start = None
-    if best is None:
-        raise RuntimeError(f"no trim code decodes level {wanted - 8}: codes {list(codes)}")
+    if best is None and required:
+        raise RuntimeError(f"no trim code decodes level {wanted - 8}: codes {found}")
     return best
 
 
@@ -153,14 +168,23 @@ def main():
     fallbacks = []
 
     # ---------------------------------------------------------------- trim window
-    trims = list(range(TRIM_CODES))
-    levels = [TRIM_LEVEL] * TRIM_CODES
+    # The even codes first, then the odd codes beside the window that they show:
+    # the same window as all sixteen codes, in ten conversions.
+    found = {}
 
-    def trim_deck(options):
-        return level_deck(f"whole column, level {TRIM_LEVEL} at trim codes 0 to 15",
-                          TRIM_WEIGHTS, levels, trims, header, netlist, options)
-    window_codes = run_codes("trim", trim_deck, workdir, TRIM_CODES, vdd, probes, fallbacks)
-    low, high = trim_window(window_codes, TRIM_LEVEL + 8)
+    def convert(name, trims):
+        def trim_deck(options):
+            return level_deck(f"whole column, level {TRIM_LEVEL} at trim codes {trims}",
+                              TRIM_WEIGHTS, [TRIM_LEVEL] * len(trims), trims, header, netlist,
+                              options)
+        codes = run_codes(name, trim_deck, workdir, len(trims), vdd, probes, fallbacks)
+        found.update(zip(trims, codes))
+
+    convert("trim", list(range(0, TRIM_CODES, 2)))
+    edges = edge_codes(found, TRIM_LEVEL + 8)
+    if edges:
+        convert("trim_edges", edges)
+    low, high = trim_window(found, TRIM_LEVEL + 8)
     # a half-code centre is taken upwards
     trim = (low + high + 1) // 2
 
@@ -178,7 +202,7 @@ def main():
     for level, code in sorted(results):
         print(f"code_level{level} = {code}")
         wrong += code != level + 8
-    for code, result in enumerate(window_codes):
+    for code, result in sorted(found.items()):
         print(f"trim{code}_code = {result}")
     for name, value in probes.items():
         print(f"{name} = {value:.6e}")

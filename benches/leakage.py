@@ -35,7 +35,7 @@ def main():
     stim.set("rst_n", 0, 1)
     stim.set_word("trim", 4, 0, 8)
     word_lines = [f"v(xcol.wl{row})" for row in range(16)]
-    weights = [f"v(xcol.xarray.xc{row}.q)" for row in range(16)]
+    weights = [f"v({q})" for q, _ in column.latch_nodes(netlist)]
     saves = ["i(vdd)", "i(vrefsrc)", "v(vddl)", "v(ready)"] + word_lines + weights
     control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata supply.txt {' '.join(saves)}"
     text = column.deck("leakage: power-down, CLK stopped, logic as kit cells, then wake",

@@ -21,8 +21,8 @@ untrimmed offset and trim step of the conversion, OTA to comparator
 .param t2={floor(tcode/4)-2*floor(tcode/8)}
 .param t1={floor(tcode/2)-2*floor(tcode/4)}
 .param t0={tcode-2*floor(tcode/2)}
-* reltol 1e-3 as in the thresholds bench, where it moved no switching point by more than 0.008 LSB
-.option method=gear reltol=1e-3
+* reltol 1e-4, as in the thresholds bench, whose step collapsed at 1e-3 in one crossing run
+.option method=gear reltol=1e-4
 
 vdd   vdd   0 {vdd}
 vrs   vrefs 0 {vref}

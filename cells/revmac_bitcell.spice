@@ -14,11 +14,10 @@ xpass_q   bl  wl q  vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum device, beats xu
 xpass_qb  blb wl qb vss sg13_lv_nmos w=0.15u l=0.13u  $ as xpass_q
 
 * ---------------------------------------------------------------- compute gate
-* With weight 0 the plate floats, and the gate NMOS is what drains it once il falls.
-* The thick-oxide NMOS leaks 7 pA against 290 pA for the thin-oxide 0.15/0.13 um at
-* ff 1.32 V 85 C. Its threshold is high at ss -40 C, so it is 1 um wide to pass the
-* IL ramp current there without lagging.
-xgate_n   il q  bp vss sg13_hv_nmos w=1u    l=0.45u   $ passes the IL ramp at ss -40 C, leaks 7 pA at ff 85 C
+* With weight 0 the NMOS is all that leaks from the floating plate once il falls. It is
+* kept at minimum size, because in these models L 0.13 has a higher threshold than any
+* longer device (7x less leakage than L 0.3 at ff 85 C).
+xgate_n   il q  bp vss sg13_lv_nmos w=0.15u l=0.13u   $ minimum size, least leakage of a floating plate
 xgate_p   il qb bp vdd sg13_lv_pmos w=0.5u  l=0.3u    $ passes VREF at VSG 0.55 V, L 0.3 has the lowest VT at ss
 
 .ends revmac_bitcell

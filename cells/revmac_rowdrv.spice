@@ -18,9 +18,9 @@
 * VREF when idle. The PMOS wells sit on VREF, because a well at VDD would lift the
 * threshold above that drive at ss.
 xilsw0   il0   sel0   ilp0   vref sg13_lv_pmos w=0.5u l=0.3u  $ L 0.3 has the lowest VT at ss
-xilup0   ilp0   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u  $ IL within 1 mV of VREF 300 ns after release at ss -40 C
+xilup0   ilp0   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u  $ plate within 1 mV of VREF 140 ns after release at ss -40 C
 xildn0   il0   sel0   ilm0   vss  sg13_lv_nmos w=0.15u l=0.13u
-xilcs0   ilm0   vbn    vss    vss  sg13_lv_nmos w=1u l=2u  $ one bias unit, IL down in 110 ns at ss -40 C
+xilcs0   ilm0   vbn    vss    vss  sg13_lv_nmos w=1u l=2u  $ one bias unit, plate within 1 mV of ground in 116 ns at ss -40 C
 xilsw1   il1   sel1   ilp1   vref sg13_lv_pmos w=0.5u l=0.3u
 xilup1   ilp1   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u
 xildn1   il1   sel1   ilm1   vss  sg13_lv_nmos w=0.15u l=0.13u

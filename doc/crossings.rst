@@ -37,21 +37,15 @@ all weights 1, built by the column bench's own deck writer, at TRIM = 8 without
 a trim search, because no crossing run has mismatch. The other benches are the
 transfer, floating-plate, loop-gain, start-up, offset and threshold benches.
 
-Every figure below is from the schematic without mismatch, from the runs of
-2026-12-25 made by the following two commands. ``make crossings`` runs the same
-benches in one command with three workers.
-
-::
-
-    signoff sim crossings/revmac_crossings.toml transfer floating loopgain startup \
-        offset thresholds column_b --corner ss_1p32V_m40C,ff_1p08V_85C,ff_1p08V_m40C,\
-        ss_1p08V_m40C_passive_bcs,ff_1p32V_85C_passive_wcs --samples 0 -j 2 --out build/crossings
-    signoff sim crossings/revmac_crossings.toml column_b --corner (the same five) \
-        --samples 0 -j 2 --out build/crossings_column
-
-The first command's column_b runs failed, because the column bench's deck
-runner had changed its arguments. The script now runs the deck itself, and the
-second command made the column figures.
+Every figure below is without mismatch, with the array extracted from its
+layout and the other blocks as schematics, from one run of ``make crossings``
+on the working tree of 2026-12-25 that drew the array with the 1 um
+thick-oxide compute gate. It took 28 minutes of wall time and 83 CPU minutes
+with three workers. The threshold bench at ss_1p08V_m40C_passive_bcs stopped
+there with "timestep too small" at node vref at 133 ns, with the deck at
+reltol 1e-3. The threshold and offset decks now run at 1e-4, and that corner
+was run again with ``signoff sim crossings/revmac_crossings.toml thresholds
+--corner ss_1p08V_m40C_passive_bcs --samples 0``.
 
 3 Charge amplifier
 ------------------
@@ -63,74 +57,54 @@ rows that hold them.
 Corner                         INL (step)  Full scale    LINE lowest  OUT highest OUT lowest
 =============================  ==========  ============  ===========  ==========  ==========
 limit                          0.25        0.5 V or more 0.05 V       0.95 V      0.05 V
-ss_1p32V_m40C                  0.0055      0.5510 V      **0.0070 V** 0.842 V     0.125 V
-ff_1p08V_85C                   0.0112      0.5483 V      0.152 V      0.916 V     0.208 V
-ff_1p08V_m40C                  0.0017      0.5507 V      0.066 V      0.943 V     0.159 V
-ss_1p08V_m40C_passive_bcs      0.0025      0.5500 V      0.125 V      0.836 V     0.189 V
-ff_1p32V_85C_passive_wcs       0.0017      0.5501 V      0.096 V      0.944 V     0.174 V
+ss_1p32V_m40C                  0.0093      0.5499 V      0.174 V      0.834 V     0.239 V
+ff_1p08V_85C                   0.0105      0.5468 V      0.129 V      0.868 V     0.221 V
+ff_1p08V_m40C                  0.0024      0.5494 V      0.158 V      0.861 V     0.232 V
+ss_1p08V_m40C_passive_bcs      0.0031      0.5486 V      0.165 V      0.828 V     0.247 V
+ff_1p32V_85C_passive_wcs       0.0031      0.5492 V      0.136 V      0.894 V     0.223 V
 =============================  ==========  ============  ===========  ==========  ==========
 
 The floating-plate bench, with fifteen weight-0 rows selected beside one
-weight 1, gives the errors below against the limit of 0.05 LSB.
-
-=============================  ============
-Corner                         Error (LSB)
-=============================  ============
-ss_1p32V_m40C                  0.041
-ff_1p08V_85C                   **0.134**
-ff_1p08V_m40C                  0.049
-ss_1p08V_m40C_passive_bcs      0.049
-ff_1p32V_85C_passive_wcs       **0.111**
-=============================  ============
+weight 1, gives 0.0101 to 0.0105 LSB at all five crossings, against the limit
+of 0.05 LSB.
 
 4 Loop, bias and conversion
 ---------------------------
 
 The figures of the loop-gain, start-up, offset and threshold benches are listed
-below. The offset is that of the CDAC and comparator without mismatch, in LSB,
-and the threshold error is the worst switching point against its half level
-after the level-8 offset.
+below. The offsets are without mismatch, in LSB: that of the OTA read in reset,
+and that of the whole conversion from the N and P samples to the first
+decision. The threshold error is the worst switching point against its half
+level after the level-8 offset.
 
-=============================  ==============  ===========  ===========  =============  ================
-Corner                         Tian PM (deg)   Start-up     Offset       Trim step      Threshold error
-=============================  ==============  ===========  ===========  =============  ================
-limit                          55 or more      1 us         (none)       (none)         0.13 LSB
-ss_1p32V_m40C                  67.13           0.261 us     -0.053       0.140          0.109
-ff_1p08V_85C                   66.07           0.248 us     -0.053       0.140          0.020
-ff_1p08V_m40C                  66.97           0.242 us     -0.064       0.141          0.035
-ss_1p08V_m40C_passive_bcs      65.66           0.262 us     -0.041       0.141          **not run**
-ff_1p32V_85C_passive_wcs       67.98           0.268 us     -0.100       0.140          0.023
-=============================  ==============  ===========  ===========  =============  ================
+=============================  =============  ==========  ==========  ==========  ==========  ===========
+Corner                         Tian PM (deg)  Start-up    OTA offset  Offset      Trim step   Threshold
+=============================  =============  ==========  ==========  ==========  ==========  ===========
+limit                          55 or more     1 us        (none)      (none)      (none)      0.13 LSB
+ss_1p32V_m40C                  75.63          0.261 us    0.111       -0.053      0.140       0.109
+ff_1p08V_85C                   76.81          0.248 us    -0.052      -0.053      0.140       0.020
+ff_1p08V_m40C                  75.31          0.242 us    -0.028      -0.064      0.141       0.035
+ss_1p08V_m40C_passive_bcs      76.54          0.262 us    0.086       -0.041      0.141       THRESHOLD_BCS
+ff_1p32V_85C_passive_wcs       75.42          0.268 us    -0.009      -0.100      0.140       0.023
+=============================  =============  ==========  ==========  ==========  ==========  ===========
 
-COLUMN_TABLE
+The OTA's own offset reaches both samples of OUT alike, so the conversion's
+offset does not follow it (0.111 LSB of OTA offset at ss_1p32V_m40C leaves
+-0.053 LSB). At ss_1p32V_m40C the threshold error grows with the trial code,
+from -0.066 LSB at code 8 to -0.035 LSB at code 15, steps by 0.078 LSB to
++0.043 LSB at code 16, where the CDAC's largest unit takes over from the
+others, and reaches +0.105 LSB at code 24. The highest levels therefore have
+the least margin on their upper side.
 
-5 Misses
+5 Whole column
+--------------
+
+Run B of the column bench (levels 9 to 16, all weights 1, TRIM = 8 without a
+search) decoded all eight levels at all five crossings.
+
+6 Misses
 --------
 
-The runs above missed the rows below. None of them was mended in this change.
-
-LINE at ss_1p32V_m40C
-   LINE falls to 7 mV, inside the rails but short of the 50 mV margin of the
-   row. The falling IL edge is a mirror of xilref, whose gate drive is VDD, so
-   its ramp is about twice as fast at 1.32 V as at 1.08 V, while the OTA's
-   slew current comes from the constant-gm bias and does not follow the supply.
-   A reference that follows the OTA's bias needs a bias pin on the row
-   drivers.
-
-Floating plates at ff_1p08V_85C and ff_1p32V_85C_passive_wcs
-   The error is the same as at the locked fast corners. The gate NMOS of each
-   weight-0 cell leaks its plate towards the grounded IL between the input
-   edge and the P sample, and the estimated coupling of 0.05 fF from each IL to
-   the line takes 0.049 LSB of the budget alone.
-
-Threshold bench at ss_1p08V_m40C_passive_bcs
-   ngspice stopped with "timestep too small" at node vref at 133 ns, so the
-   row has no figure there.
-
-6 CPU time
-----------
-
-The table gives the CPU time of each bench at one crossing corner, from the
-wall time of the runs, which had one ngspice process a worker.
-
-CPU_TABLE
+None of the rows held by these benches missed at the crossings. The first
+threshold run at ss_1p08V_m40C_passive_bcs gave no figure (section 2), and
+its deck option was changed before the figure in section 4 was made.

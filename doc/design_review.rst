@@ -50,9 +50,9 @@ landing, with its sign-off run on a clean clone.
        drained its floating plate.
      - medium
      - Reads and writes wait until no operation runs (one request is held
-       over). The gate NMOS of each cell is a thick-oxide device, because
-       every thin-oxide size leaked too much at ff 85 C (design notes,
-       sections 1.2 and 1.14).
+       over). The gate NMOS of each cell is minimum width. Its length is
+       0.13 um, not 0.3 um, because the longer device leaked 7.5 times more
+       at ff 85 C in the kit's models (design notes, section 1.2).
      - ``column`` at ff_1p32V_85C. The logic bench is not built yet.
    * - R5
      - DONE marked only a changed code.
@@ -178,8 +178,11 @@ landing, with its sign-off run on a clean clone.
    * - T6
      - The worst case of floating plates was not run.
      - medium
-     - The gate NMOS of the bit cell is a thick-oxide device, which leaks
-       40 times less (design notes, section 1.14).
+     - Not closed. The case is run, and three attempts are recorded
+       (design notes, section 1.14). The one that met the budget, a
+       thick-oxide gate NMOS, is outside the specification's rule of
+       sg13_lv transistors, so the cell keeps its thin-oxide gate and the
+       row stays in ``signoff/pending`` with its figure.
      - ``floating`` at every corner (W = 0001, X = FFFE and FFFF), row
        ``floating_plates`` of the project's own.
    * - T7

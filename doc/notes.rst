@@ -30,12 +30,11 @@ figure, run on the working tree of the change that they describe.
    with length at this width (0.375 V at 0.13 um, 0.24 V at 0.3 um), so at
    ff 1.32 V 85 C the 0.3 um device leaked 2.66 nA against 0.35 nA at
    0.13 um (``benches/dev/bitcell_leak.sp``). The gate NMOS is 0.15/0.13 um.
-   Entry 1.14 replaced it by a thick-oxide device.
 
 1.3 Floating W = 0 plates at the fast corner
    A W = 0 plate drifts through the leakage of its gate NMOS once IL falls.
    Fifteen such rows would take 0.15 LSB against a budget of 0.05 LSB. This
-   entry stayed open until 1.14 closed it.
+   entry stayed open. Entry 1.14 gives three attempts to close it.
 
 1.4 Power-down clamp on LINE
    A clamp NMOS from LINE to ground in power-down leaked 4 nA at ff 85 C even
@@ -92,31 +91,43 @@ figure, run on the working tree of the change that they describe.
    ramp and rises through a current-limited PMOS from VREF. The first ramp
    was a copy of a long PMOS from VDD, about 0.1 uA a row. On the
    schematic with estimated wire loads it held LINE at 0.112 V and OUT at
-   0.180 to 0.872 V at tt (1.14 and 1.16 give its later form). The transfer
+   0.180 to 0.872 V at tt (1.16 gives its later form). The transfer
    bench prints LINE's lowest and OUT's highest and lowest values at level
    16, and three rows of the project's own hold them (line_above_ground,
    out_below_vdd, out_above_ground).
 
-1.14 Floating plates closed by a thick-oxide gate
+1.14 Floating plates at the fast corner, three attempts
    The floating-plate bench (W = 0001, X = FFFE and FFFF) gave 0.136 LSB at
-   ff_1p32V_85C with the thin-oxide gate NMOS. The plates of W = 0 rows sat
+   ff_1p32V_85C on the schematic with the estimated IL coupling (0.044 LSB
+   of it), against the budget of 0.05 LSB. The plates of W = 0 rows sat
    near 0.28 V and fell by 3.4 mV in the 190 ns from the IL edge to the P
-   sample, which is the gate NMOS leaking into its grounded IL. A PMOS well
-   tied to the plate made it worse (0.31 LSB), because the IL junction
-   then coupled into the plate. A thick-oxide NMOS (sg13_hv_nmos) leaks 4.5
-   pA against 286 pA for the 0.15/0.13 um thin-oxide device at 0.3 V, ff
-   1.32 V 85 C. With it the schematic gave 0.0015 LSB without the coupling
-   estimate, and the extracted array gives 0.0104 LSB (``signoff sim
-   signoff/revmac.toml floating --corner ff_1p32V_85C --samples 0``). The
-   cell stays 8T. The plan's rule of thin-oxide transistors only does not
-   hold for this device.
+   sample, because the gate NMOS (gate and source at 0 V) leaks into its
+   grounded IL, 286 pA at 0.3 V and ff 1.32 V 85 C. Each attempt was run with
+   ``signoff sim signoff/revmac.toml floating --corner ff_1p32V_85C
+   --samples 0``.
+
+   First, the gate PMOS's well was tied to the plate, so that the plate's
+   junction no longer faced VDD. The error rose to 0.305 LSB, because the IL
+   diffusion then coupled into the plate through the well.
+
+   Second, a thick-oxide NMOS (sg13_hv_nmos, 1/0.45 um) leaks 7.4 pA there.
+   The extracted array gave 0.0104 LSB, and every transfer and crossing row
+   held. The specification allows sg13_lv transistors only, so the cell went
+   back to the thin-oxide 0.15/0.13 um device. Of the thin-oxide sizes this
+   one leaks least (1.2).
+
+   Third, the drawn array shields the IL stripe of the gate PMOS from its
+   plate stripe (layout, 3.2). The NMOS's stripes stand too close for a
+   shield, and each IL still couples 0.146 fF into its own plate. The figure
+   with the thin-oxide gate on the extracted array is in the README. The row
+   floating_plates stays in ``signoff/pending`` while it misses.
 
 1.15 Thick-oxide gate too weak at the slow corner
-   At 0.3/0.45 um the thick-oxide gate passed 0.16 uA at VGS 0.83 V at
-   ss 1.08 V -40 C. The extracted array then gave a full scale of 0.325 V
-   in the transfer bench, because the plates lagged IL by up to 0.2 V and
-   had not reached ground at the P sample. At 1 um it passes 1.2 uA there
-   and leaks 7.4 pA at ff 85 C.
+   During the second attempt of 1.14 the thick-oxide gate at 0.3/0.45 um
+   passed only 0.16 uA at VGS 0.83 V at ss 1.08 V -40 C, and the transfer
+   bench on the extracted array gave a full scale of 0.325 V, because the
+   plates lagged IL by up to 0.2 V. It was widened to 1 um before the
+   device was dropped.
 
 1.16 Input-line ramp too slow on the extracted array
    The extracted array adds 8 fF of wiring to each IL. The first ramp (1.13)
@@ -125,15 +136,12 @@ figure, run on the working tree of the change that they describe.
    slowly at ss, through two minimum PMOS at VSG = VREF, and stood at 0.505
    V at the next N sample. The ramp current is now one unit of the bias
    (NMOS 1/2 um on vbn, like xmn1), about 0.13 uA a row at ss -40 C, so it
-   tracks the OTA's own bias and stops in power-down. IL falls in 110 ns at
-   ss -40 C. The rising PMOS are 0.5/0.3 um, and IL is back at VREF within
-   300 ns. On the extracted array the transfer bench gives, at level 16,
-   LINE at 0.158 V (ss), 0.137 V (ff) and 0.123 V (fs), OUT at most 0.869 V
-   (ff), and a full scale of 0.548 V at ss. Those figures come from the
-   decks of ``signoff sim signoff/revmac.toml transfer --corner C
-   --samples 0`` with these sizes put into the extracted netlist by hand
-   (1 um gate NMOS included), before the layout was redrawn. The figures of
-   the redrawn array are in the README.
+   tracks the OTA's own bias and stops in power-down. The rising PMOS are
+   0.5/0.3 um. At ss -40 C a plate is within 1 mV of ground 116 ns after
+   the falling edge and within 1 mV of VREF 140 ns after the rising edge
+   (the deck of ``signoff sim signoff/revmac.toml transfer --corner
+   ss_1p08V_m40C --samples 0``, run again with IL and the plate saved). The transfer bench on the extracted array gives the figures in
+   the README.
 
 1.17 Isolation of every crossing from the logic rail
    rst, smpn, smpp, dac[4:0], wbit and pchb reached kit buffers on VDD
@@ -262,18 +270,20 @@ row_step) and from ``make rules``, on the working tree of each step.
 3.2 Input line coupled to the plates and bit lines coupled to each other
    The first track order coupled each IL by 4.7 fF to its own bottom plate
    and bl to blb by 73 fF. Reordering the tracks of the bit cell brought
-   them to 0.244 fF and 7.4 fF. The thick-oxide gate (1.14) put its drain
-   further from the source (0.190 fF), and a grounded Metal1 stripe over
-   the poly of both compute gates, between the IL and plate stripes and
-   tied to the ground track, brings it to 0.021 fF. A grounded track
-   between the IL and plate tracks did not help, because the coupling was
-   between the device stripes.
+   them to 0.244 fF and 7.4 fF. A grounded Metal1 stripe over the poly of
+   the compute PMOS, between its IL and plate stripes and tied to the ground
+   track, brings the IL-to-plate coupling to 0.146 fF. The NMOS's source and
+   drain stripes are 0.41 um apart, too close for a stripe with its spacing.
+   A grounded track between the IL and plate tracks did not help, because
+   the coupling is between the device stripes. With the thick-oxide NMOS of
+   1.14, whose stripes stand further apart, a stripe over both gates gave
+   0.021 fF.
 
 3.3 Row-step bench at the slow corner
    The array's own row measured each row's charge step on the rising IL
    edge, which at ss had not settled and gave 0.078 step against 0.02. The
    bench now measures the falling edge after 420 ns of settling, as the
-   column does, and gives 0.0013 to 0.0018 step at tt, ss and ff.
+   column does (3.6 gives its figures).
 
 3.4 Load on OUT
    The feedback units' top plates on TopMetal1 first loaded OUT with 96
@@ -285,3 +295,12 @@ row_step) and from ``make rules``, on the working tree of each step.
    ``cells/revmac_array.spice``, and ``signoff/revmac.toml`` gives the array
    its layout, so every bench that holds the array simulates its
    capacitance extraction.
+
+3.6 Time step of the row-step bench
+   At the bench's step of 0.05 ns the row-step figure was mostly
+   integration error (0.0027 to 0.0043 step, and 0.009 to 0.017 with a
+   0.1 ns step). With a maximum step of 0.025 ns rows 0 and 8 are the
+   largest and the others are about 1e-4 step. The figure is now 0.0021
+   (tt), 0.0016 (ss) and 0.0022 (ff) step, against 0.02. The whole
+   ``signoff run signoff/revmac_array.toml`` took 78 s of wall time and
+   224 CPU seconds.

@@ -10,7 +10,6 @@ DEVICES = {
     "cmim_unit":   ("cmim",   {"w": "3.3u",  "l": "3.3u"}),
     "nmos_access": ("nmos",   {"w": "0.15u", "l": "0.13u", "ng": "1"}),
     "nmos_down":   ("nmos",   {"w": "0.3u",  "l": "0.13u", "ng": "1"}),
-    "nmos_gate":   ("nmosHV", {"w": "1u",    "l": "0.45u", "ng": "1"}),
     "pmos_up":     ("pmos",   {"w": "0.15u", "l": "0.3u",  "ng": "1"}),
     "pmos_gate":   ("pmos",   {"w": "0.5u",  "l": "0.3u",  "ng": "1"}),
 }

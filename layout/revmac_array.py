@@ -78,7 +78,7 @@ DEVICES = [
     ("down_qb",  "nmos_down",   2.0,  "vss",  "q",  "qb"),
     ("pass_q",   "nmos_access", 4.0,  "bl",   "wl", "q"),
     ("pass_qb",  "nmos_access", 6.0,  "blb",  "wl", "qb"),
-    ("gate_n",   "nmos_gate",   8.0,  "il",   "q",  "bp"),
+    ("gate_n",   "nmos_access", 8.0,  "il",   "q",  "bp"),
     ("up_q",     "pmos_up",     11.5, "vdd",  "qb", "q"),
     ("up_qb",    "pmos_up",     13.5, "vdd",  "q",  "qb"),
     ("gate_p",   "pmos_gate",   15.5, "il",   "qb", "bp"),
@@ -87,7 +87,6 @@ TERMINALS = {
     # device       source  poly          drain
     "nmos_access": (0.15, (0.37, 0.50), 0.72),
     "nmos_down":   (0.15, (0.34, 0.47), 0.66),
-    "nmos_gate":   (0.15, (0.34, 0.79), 0.98),
     "pmos_up":     (0.15, (0.37, 0.67), 0.89),
     "pmos_gate":   (0.15, (0.34, 0.64), 0.83),
 }
@@ -104,10 +103,11 @@ PTAP_X, NTAP_X, TAP = -1.5, 17.3, 0.5
 REACH = {"il": (PORT_END, None), "bp": (None, CELL_RIGHT), "vss": (None, CELL_RIGHT),
          "wl": (PORT_END, None)}
 
-# A grounded Metal1 stripe runs over the poly of each compute gate, between its IL and
-# bottom-plate stripes, up to the ground track. Without it the two stripes couple 0.19 fF
-# a row into a floating plate. The PMOS drain pad moves right to keep 0.18 um to it.
-SHIELDS      = {"gate_n": 0.43, "gate_p": 0.41}
+# A grounded Metal1 stripe runs over the poly of the compute PMOS, between its IL and
+# bottom-plate stripes, up to the ground track, to cut the coupling of IL into a floating
+# plate. The PMOS drain pad moves right to keep 0.18 um to it. The NMOS's stripes stand
+# too close for one.
+SHIELDS      = {"gate_p": 0.41}
 PAD_SHIFT    = {"gate_p": 0.08}
 SHIELD_WIDTH = 0.16
 

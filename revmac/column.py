@@ -10,6 +10,7 @@ behind 100 ohm.
 """
 import os
 import pathlib
+import re
 
 import numpy as np
 
@@ -94,12 +95,22 @@ def clock_source(stop_ns=None):
            f"{int((stop_ns - PERIOD_NS) // PERIOD_NS)})"
 
 
-def weight_ic(weights, prefix="xcol.xarray"):
+def latch_nodes(netlist, prefix="xcol.xarray"):
+    """(q, qb) of each row. The extracted array is flat, so its latch nodes are
+    xc0_q and xc0_qb where the schematic has xc0.q and xc0.qb."""
+    text = pathlib.Path(netlist).read_text()
+    if not re.search(r"^\.subckt\s+revmac_array\b", text, re.M | re.I):
+        raise RuntimeError(f"{netlist} holds no revmac_array")
+    flat = re.search(r"\bxc0_q\b", text) is not None
+    joint = "_" if flat else "."
+    return [(f"{prefix}.xc{row}{joint}q", f"{prefix}.xc{row}{joint}qb") for row in range(ROWS)]
+
+
+def weight_ic(weights, netlist, prefix="xcol.xarray"):
     lines = []
-    for row in range(ROWS):
+    for row, (q, qb) in enumerate(latch_nodes(netlist, prefix)):
         high = (weights >> row) & 1
-        lines.append(f".ic v({prefix}.xc{row}.q)={'{vdd}' if high else 0} "
-                     f"v({prefix}.xc{row}.qb)={0 if high else '{vdd}'}")
+        lines.append(f".ic v({q})={'{vdd}' if high else 0} v({qb})={0 if high else '{vdd}'}")
     return "\n".join(lines)
 
 
@@ -148,7 +159,7 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
 
     if weights is not None:
         lines += ["", "* ---------------------------------------------------------------- weights",
-                  weight_ic(weights)]
+                  weight_ic(weights, netlist)]
     if logic == "cells":
         # With the kit-cell logic the step collapsed at the VREF rail without a
         # 1 Tohm path from every node, which adds about 1 pA a node.
