@@ -65,8 +65,10 @@ tables:
 test: all rules
 	$(PYTHON) -m pytest -q
 
+# every configuration runs, and the target fails if any of them failed
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -12,6 +12,7 @@ metastable.
 PD is then released with CLK running. The logic's rail comes up while its
 flip-flops are in unknown states, so the bench counts word lines that rise
 and weights that change until READY (wake_weight_errors)."""
+import functools
 import os
 import pathlib
 import sys
@@ -38,10 +39,11 @@ def main():
     weights = [f"v({q})" for q, _ in column.latch_nodes(netlist)]
     saves = ["i(vdd)", "i(vrefsrc)", "v(vddl)", "v(ready)"] + word_lines + weights
     control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata supply.txt {' '.join(saves)}"
-    text = column.deck("leakage: power-down, CLK stopped, logic as kit cells, then wake",
-                       header, netlist, stim, STOP_NS, weights=WEIGHTS, logic="cells",
-                       clock_gaps=[(0, RELEASE_NS)], saves=saves, control=control)
-    spice.run(text, workdir / "leakage", "leakage")
+    make_deck = functools.partial(
+        column.deck, "leakage: power-down, CLK stopped, logic as kit cells, then wake",
+        header, netlist, stim, STOP_NS, weights=WEIGHTS, logic="cells",
+        clock_gaps=[(0, RELEASE_NS)], saves=saves, control=control)
+    spice.run_options(make_deck, workdir / "leakage", "leakage", column.DECK_VARIANTS)
     waves = column.read_columns(workdir / "leakage" / "supply.txt")
 
     time = waves["time"]

@@ -5,6 +5,7 @@
 """The whole column with the logic as kit cells runs three operations back
 to back. active_power_uw is the mean power drawn from VDD and VREF over
 those three microseconds."""
+import functools
 import os
 import pathlib
 import sys
@@ -35,10 +36,11 @@ def main():
 
     saves = ["i(vdd)", "i(vrefsrc)", "v(done)"] + [f"v(code{bit})" for bit in range(5)]
     control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata supply.txt {' '.join(saves)}"
-    text = column.deck("power: three operations, logic as kit cells", header, netlist, stim,
-                       end + PERIOD_NS, weights=WEIGHTS, logic="cells", saves=saves,
-                       control=control)
-    spice.run(text, workdir / "power", "power")
+    make_deck = functools.partial(
+        column.deck, "power: three operations, logic as kit cells", header, netlist, stim,
+        end + PERIOD_NS, weights=WEIGHTS, logic="cells", saves=saves,
+        control=control)
+    spice.run_options(make_deck, workdir / "power", "power", column.DECK_VARIANTS)
     waves = column.read_columns(workdir / "power" / "supply.txt")
 
     codes = column.codes_at_done(waves, vdd)

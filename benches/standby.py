@@ -6,6 +6,7 @@
 each of rows 0 to 3 just after rewriting its upper neighbour, which holds the
 opposite bit. Then writes the complement, powers down with CLK stopped, wakes
 and reads the complement back. Prints bit_errors over every read."""
+import functools
 import os
 import pathlib
 import sys
@@ -82,10 +83,11 @@ def main():
     stim, reads, stop, gap = plan()
     saves = ["v(rdata)", "v(ready)"]
     control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata reads.txt {' '.join(saves)}"
-    text = column.deck(f"standby: write, read, power-down, wake, read; pattern {PATTERN:04x}",
-                       header, netlist, stim, stop, weights=~PATTERN & 0xFFFF,
-                       clock_gaps=[gap], saves=saves, control=control)
-    spice.run(text, workdir / "standby", "standby")
+    make_deck = functools.partial(
+        column.deck, f"standby: write, read, power-down, wake, read; pattern {PATTERN:04x}",
+        header, netlist, stim, stop, weights=~PATTERN & 0xFFFF,
+        clock_gaps=[gap], saves=saves, control=control)
+    spice.run_options(make_deck, workdir / "standby", "standby", column.DECK_VARIANTS)
     waves = column.read_columns(workdir / "standby" / "reads.txt")
 
     errors = 0

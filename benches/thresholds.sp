@@ -18,8 +18,8 @@ switching points of the conversion at the 17 half levels
 .param t2={floor(tcode/4)-2*floor(tcode/8)}
 .param t1={floor(tcode/2)-2*floor(tcode/4)}
 .param t0={tcode-2*floor(tcode/2)}
-* At reltol 1e-3 the step collapsed at vref in one crossing run (ss, 1.08 V, -40 C, bcs passives)
-.option method=gear reltol=1e-4
+* Without KLU the step collapsed at vref at fs 1.08 V 85 C (reltol 1e-4) and at one crossing (1e-3)
+.option method=gear reltol=1e-4 klu
 
 vdd   vdd   0 {vdd}
 vrs   vrefs 0 {vref}

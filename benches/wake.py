@@ -6,6 +6,7 @@
 operations back to back from the first one that the logic accepts. Prints
 wake_us, from PD release to the end of the first correct conversion, and
 VCM and VCMP at both sample instants of the first operation."""
+import functools
 import os
 import pathlib
 import sys
@@ -41,10 +42,11 @@ def main():
     saves = ["v(done)", "v(ready)", "v(smpn)", "v(smpp)", "v(xcol.vcm)", "v(xcol.vcmp)"]
     saves += [f"v(code{bit})" for bit in range(5)]
     control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata wake.txt {' '.join(saves)}"
-    text = column.deck(f"wake: PD release at {RELEASE_NS} ns, level {LEVEL}", header, netlist,
-                       stim, stop, weights=WEIGHTS, clock_gaps=[(0, RELEASE_NS)], saves=saves,
-                       control=control)
-    spice.run(text, workdir / "wake", "wake")
+    make_deck = functools.partial(
+        column.deck, f"wake: PD release at {RELEASE_NS} ns, level {LEVEL}", header, netlist,
+        stim, stop, weights=WEIGHTS, clock_gaps=[(0, RELEASE_NS)], saves=saves,
+        control=control)
+    spice.run_options(make_deck, workdir / "wake", "wake", column.DECK_VARIANTS)
     waves = column.read_columns(workdir / "wake" / "wake.txt")
 
     codes = column.codes_at_done(waves, vdd)

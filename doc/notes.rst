@@ -167,6 +167,19 @@ figure, run on the working tree of the change that they describe.
    plan's one a cycle, and a request that arrives during an access is held
    one deep.
 
+1.19 Top-level lean at the slow corner
+   The threshold bench shows the switching points of the CDAC and
+   comparator rising against their half levels with the trial code. At
+   ss_1p08V_m40C the error is -0.043 LSB at code 8 and +0.074 LSB at code
+   24, with 0.098 LSB at code 17 (``signoff sim signoff/revmac.toml
+   thresholds --corner ss_1p08V_m40C --samples 0``, deck at reltol 1e-3),
+   and at the crossing ss_1p32V_m40C it steps by 0.078 LSB between codes
+   15 and 16, where the CDAC's largest unit takes over. A trim centred on
+   level 8 therefore leaves the top levels with the least margin on their
+   upper side, which is where the failing mismatch samples miss. This
+   systematic error is not mended yet; the model will take these
+   thresholds.
+
 2 Benches and tools
 -------------------
 
@@ -255,6 +268,39 @@ figure, run on the working tree of the change that they describe.
    ``logic_code_unreset`` on a copy gives 105; a copy with the READY
    condition inverted fails with the line named.
 
+2.11 Trim on the column's own mismatch draw
+   The column bench now finds the trim window on whole-column decks of the
+   same netlist as runs A and B: level 8 at the even trim codes, then at the
+   odd codes beside the window that they show, which gives the same window
+   as all sixteen codes in ten conversions. Every deck prints the threshold
+   shift of one comparator input device and one CDAC switch, and the bench
+   stops if they differ. In the CI run of commit 82c69bb (2026-12-25) sample
+   1 at ss_1p08V_m40C printed 1.80 mV and -11.9 mV in all four decks. The
+   stretch row of 20 samples still missed at samples 4, 15 and 20 (11, 2
+   and 1 wrong levels); the other 17 and the five corners decoded every
+   level. Sample 15 took trim 10 from a window of 7 to 13 and read levels 15
+   and 16 one code low, the same top-level lean as before (1.19). Sample 4
+   found its window at 11 to 15, against the top of the trim range, and its
+   codes are wrong in both directions (levels 0 to 2 one high, levels 9, 15
+   and 16 one low), so it is not an offset that any trim removes. No
+   threshold run of that sample with mismatch was made, so its cause is not
+   yet located.
+
+2.12 Step collapse at VREF
+   In the same CI run the power bench at tt_1p20V_27C and the threshold
+   bench at fs_1p08V_85C stopped with "timestep too small" at node vref, and
+   four of the 25 column runs needed their fallback. The same decks, run
+   again by hand, behaved differently. The threshold deck passed with
+   reltol 1e-3, with KLU and with rshunt. The power deck collapsed at the
+   same instant (1.818 us, just after a falling CLK edge) with reltol 1e-3,
+   with KLU and with both, and passed with a maximum step of 2 ns instead
+   of 5 ns, in 22 CPU minutes. The whole-column benches (power, standby,
+   wake and leakage) now run a deck again with a maximum step of 2 ns when
+   its step collapses, as the column bench runs its own again at reltol
+   1e-4, and the threshold deck runs with KLU, which gave 0.027 to 0.105 LSB
+   at the five corners (``signoff sim signoff/revmac.toml thresholds
+   --corner C --samples 0``). The cause at VREF was not found.
+
 3 Layout
 --------
 
@@ -304,3 +350,63 @@ row_step) and from ``make rules``, on the working tree of each step.
    (tt), 0.0016 (ss) and 0.0022 (ff) step, against 0.02. The whole
    ``signoff run signoff/revmac_array.toml`` took 78 s of wall time and
    224 CPU seconds.
+
+4 Sign-off time
+---------------
+
+4.1 Simulator settings
+   The settings were compared on the deck of run B of the column bench
+   (levels 9 to 16) at ss_1p08V_m40C on the schematic array, written by the
+   bench and run by hand two or three times for each setting, one ngspice process a
+   run
+   with others running beside it, so the CPU times carry some load. All
+   gave the same eight codes. The table lists the CPU seconds.
+
+   =============================  ===========  ========
+   Setting (gear in every case)   CPU seconds  Kept
+   =============================  ===========  ========
+   reltol 1e-4                    513 to 595   fallback
+   reltol 1e-4, KLU               475 to 513   fallback
+   reltol 1e-3                    280 to 336   no
+   reltol 1e-3, KLU               209 to 274   yes
+   reltol 1e-3, KLU, tmax 10 ns   226 to 242   no
+   =============================  ===========  ========
+
+   The maximum step of 10 ns was not kept, because it was not compared at
+   ff. The offset and threshold decks stay at reltol 1e-4, because of the
+   collapses of 2.12. KLU is kept out of the loop-gain
+   bench's .noise and AC runs. The column bench runs one ngspice process at
+   a time, and its trim search converts ten codes instead of sixteen (2.11).
+   On the extracted array a whole column bench run took 20 CPU minutes at
+   tt and ss with sixteen trim codes and reltol 1e-3, and 15 minutes at ff
+   with the two-stage search and KLU.
+
+4.2 Budget of each bench
+   The CI run of commit 82c69bb on a clean clone (``bash .ci/run``, 8
+   cores, 2026-12-25) took 72 minutes of wall time and 471 CPU minutes, and
+   ended in SIGNOFF FAIL on the two collapses of 2.12. The table gives each
+   bench's minutes in that run, summed over its runs from the file times of
+   each run folder, with eight workers on eight cores and up to two other
+   ngspice processes beside them.
+
+   ==========  =====  ========  =============
+   Bench       Runs   Minutes   Longest run
+   ==========  =====  ========  =============
+   column      25     387       22.7
+   standby     5      60        13.4
+   offset      30     54        2.2
+   thresholds  5      32        7.3
+   power       1      10        10.1
+   transfer    5      8         1.8
+   leakage     1      6         6.3
+   wake        1      5         4.5
+   loopgain    5      4         1.1
+   floating    5      2         0.3
+   startup     5      0.5       0.1
+   ==========  =====  ========  =============
+
+   The column bench is two thirds of the cost, and its 20 mismatch samples
+   at ss alone are about 310 minutes. The sign-off does not yet meet the
+   aim of 60 minutes of wall time on 8 cores. Three changes were made to cut
+   it (reltol 1e-3 with KLU, one process a worker, the two-stage trim
+   search), and no row, sample or corner was dropped.

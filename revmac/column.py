@@ -114,8 +114,15 @@ def weight_ic(weights, netlist, prefix="xcol.xarray"):
     return "\n".join(lines)
 
 
+# The step of a whole-column deck collapses now and then at VREF ("timestep too
+# small"). The power deck at tt collapsed at the same instant with reltol 1e-3 and
+# with KLU, and passed with a maximum step of 2 ns.
+DECK_VARIANTS = [{}, {"max_step_ns": 2}]
+
+
 def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
-         clock_gaps=(), saves=(), extra="", control="", options="method=gear reltol=1e-4"):
+         clock_gaps=(), saves=(), extra="", control="", options="method=gear reltol=1e-4",
+         max_step_ns=5):
     """A whole-column deck. logic is "cosim" or "cells"."""
     inputs = bits(INPUTS)
     outputs = bits(OUTPUTS)
@@ -168,7 +175,7 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
               ".control", "set num_threads=1",
               f"save {' '.join(saves)}" if saves else "",
               # ngspice caps the step at tstep, so tstep sets the idle step
-              f"tran 1n {stop_ns}n 0 5n uic",
+              f"tran 1n {stop_ns}n 0 {max_step_ns}n uic",
               control, ".endc", ".end", ""]
     return "\n".join(lines)
 

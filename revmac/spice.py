@@ -49,6 +49,25 @@ def run(deck_text, workdir, name="run", timeout=1800):
     return check(deck, result.returncode, result.stdout + result.stderr)
 
 
+COLLAPSE = re.compile(r"timestep too small", re.I)
+
+
+def run_options(make_deck, workdir, name, variants):
+    """Runs make_deck(**variant) for each of variants in turn until the step no
+    longer collapses ("timestep too small"), and returns the log text. Any other
+    failure, or a collapse in the last variant, raises SpiceError."""
+    for index, variant in enumerate(variants):
+        try:
+            return run(make_deck(**variant), workdir, name)
+        except SpiceError:
+            log = pathlib.Path(workdir) / f"{name}.log"
+            last = index == len(variants) - 1
+            if last or not (log.exists() and COLLAPSE.search(log.read_text())):
+                raise
+            print(f"{name}: the step collapsed with {variant or 'the defaults'}, "
+                  f"run again with {variants[index + 1]}", file=sys.stderr)
+
+
 def bench_main(name, main):
     """Runs a bench's main(); any failure prints one line naming the bench and exits 1.
     Every project error (SpiceError, LoopGainError) is a RuntimeError."""
