@@ -299,7 +299,10 @@ figure, run on the working tree of the change that they describe.
    its step collapses, as the column bench runs its own again at reltol
    1e-4, and the threshold deck runs with KLU, which gave 0.027 to 0.105 LSB
    at the five corners (``signoff sim signoff/revmac.toml thresholds
-   --corner C --samples 0``). The cause at VREF was not found.
+   --corner C --samples 0``). The power bench at tt then collapsed once and
+   passed on its rerun, with 40.9 uW and the right codes, in 33 CPU minutes
+   (``signoff sim signoff/revmac.toml power --corner tt_1p20V_27C --samples
+   0``). The cause at VREF was not found.
 
 3 Layout
 --------

@@ -49,7 +49,7 @@ mismatch unless a sample count is given.
 |---|---|---|---|---|---|
 | levels of 0 to 16 decoded wrongly, after trim | 0 | 0 | tt, ss, ff, sf, fs | extracted array | column |
 | levels decoded wrongly, 20 trimmed mismatch samples (stretch row) | 0 | missed: 11 at sample 4, 2 at sample 15, 1 at sample 20; 17 samples at 0 | ss_1p08V_m40C | extracted array | column |
-| charge-amplifier INL | 0.1 step at tt | 0.0019 step | tt | extracted array | transfer |
+| charge-amplifier INL | 0.1 step at tt | 0.0019 step | tt_1p20V_27C | extracted array | transfer |
 | charge-amplifier INL | 0.25 step | 0.0127 (ss), 0.0077 (ff), 0.0022 (sf), 0.0105 (fs) | each | extracted array | transfer |
 | full-scale output step | 0.5 V at ss | 0.548 V | ss_1p08V_m40C | extracted array | transfer |
 | lowest LINE at level 16 (own row) | 0.05 V | 0.118 V (fs) to 0.167 V (sf) | all five | extracted array | transfer |
@@ -63,15 +63,17 @@ mismatch unless a sample count is given.
 | bias within 5% after PD release or supply ramp | 1 us | 0.24 (ff) to 0.29 (ss) us | all five | no array | startup |
 | power-down current, clock stopped | 1 uA at ff | 0.631 uA | ff_1p32V_85C | extracted array | leakage |
 | word lines or weights disturbed at wake-up, logic as kit cells (own row) | 0 | 0 | ff_1p32V_85C | extracted array | leakage |
-| active power at one operation per us | 50 uW at tt | not measured in this run (step collapse) | tt_1p20V_27C | extracted array | power |
+| active power at one operation per us | 50 uW at tt | 40.9 uW | tt_1p20V_27C | extracted array | power, separate run |
 | untrimmed offset of OTA and comparator over half the trim range, mean and 3 sigma | within 0.75 | -0.38 to 0.24 (30 samples) | tt_1p20V_27C | no array | offset |
 | worst threshold of CDAC and comparator against its half level (own row) | 0.13 LSB | 0.027 (ff, fs), 0.035 (sf), 0.039 (tt), 0.105 (ss) LSB | all five | no array | thresholds, separate run |
 | reset test, unknown outputs | 0 | 0 | none | RTL | reset (Icarus) |
 | charge step of each row against Cf/16 (array row) | 0.02 step | 0.0022 (tt), 0.0019 (ss), 0.0021 (ff) | tt, ss, ff | extracted array | array_step, separate run |
 
-The active-power and threshold figures come from the runs named below them,
-made after the CI run with the fallback of the design notes, section 2.12.
-POWER_NOTE
+The rows marked "separate run" come from `make sim BENCH=name
+CORNER=corner` or `signoff run signoff/revmac_array.toml` on the tree of
+the last commit, made after the CI run. The power run at tt collapsed once
+and passed on its rerun with a 2 ns maximum step (design notes, section
+2.12); it took 33 CPU minutes.
 
 The drawn array, `revmac_array`, covers 19355 um2 (revmac_array.area_um2
 from `signoff run signoff/revmac_array.toml`, which ended in SIGNOFF PASS
