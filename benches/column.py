@@ -39,9 +39,10 @@ TRIM_CODES = 16
 TRIM_LEVEL = 8
 TRIM_WEIGHTS = RUNS["a"][0]
 
-# Run B at ss gave the same codes at reltol 1e-3 as at 1e-4 in 0.56 of the CPU
-# time, and KLU took 0.82 of that again. A deck whose step collapses at 1e-3 is
-# run again at 1e-4.
+# Against reltol 1e-4 with Sparse, reltol 1e-3 with KLU took 0.45 of the CPU time
+# on run B at ss_1p08V_m40C and 0.51 at ff_1p32V_85C, with the same codes and the
+# comparator inputs within 0.004 LSB. A deck whose step collapses is run again at
+# 1e-4, which completed a run A at ff that had collapsed at 1e-3.
 OPTIONS = "method=gear reltol=1e-3 klu"
 FALLBACK_OPTIONS = "method=gear reltol=1e-4 klu"
 COLLAPSE = re.compile(r"timestep too small", re.I)

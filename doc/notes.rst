@@ -375,8 +375,14 @@ row_step) and from ``make rules``, on the working tree of each step.
    reltol 1e-3, KLU, tmax 10 ns   226 to 242   no
    =============================  ===========  ========
 
-   The maximum step of 10 ns was not kept, because it was not compared at
-   ff. The offset and threshold decks stay at reltol 1e-4, because of the
+   On the schematic array of the final circuit, run B at trim 8 took 508 s
+   at 1e-4 with Sparse and 228 s at 1e-3 with KLU at ss (87494 and 44399
+   transient iterations), and 454 s and 230 s at ff, with the same codes
+   and the comparator inputs 20 ps before each decision within 0.004 LSB.
+   The threshold bench moved by one bisection step (0.008 LSB) at most at
+   ss and ff between those settings. A whole column bench run with the kept
+   settings took 11.8 (tt), 11.7 (ss) and 13.2 (ff) CPU minutes there. The
+   maximum step of 10 ns cut the iterations by only 2% and was not kept. The offset and threshold decks stay at reltol 1e-4, because of the
    collapses of 2.12. KLU is kept out of the loop-gain
    bench's .noise and AC runs. The column bench runs one ngspice process at
    a time, and its trim search converts ten codes instead of sixteen (2.11).

@@ -174,7 +174,7 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
     lines += ["", extra, "", f".option {options}",
               ".control", "set num_threads=1",
               f"save {' '.join(saves)}" if saves else "",
-              # ngspice caps the step at tstep, so tstep sets the idle step
+              # the step between edges is capped at max_step_ns, not at tstep
               f"tran 1n {stop_ns}n 0 {max_step_ns}n uic",
               control, ".endc", ".end", ""]
     return "\n".join(lines)
