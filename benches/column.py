@@ -39,13 +39,11 @@ TRIM_CODES = 16
 TRIM_LEVEL = 8
 TRIM_WEIGHTS = RUNS["a"][0]
 
-# Against reltol 1e-4 with Sparse, reltol 1e-3 with KLU took 0.45 of the CPU time
-# on run B at ss_1p08V_m40C and 0.51 at ff_1p32V_85C, with the same codes and the
-# comparator inputs within 0.004 LSB. A deck whose step collapses is run again at
-# 1e-4, which completed a run A at ff that had collapsed at 1e-3.
-OPTIONS = "method=gear reltol=1e-3 klu"
-FALLBACK_OPTIONS = "method=gear reltol=1e-4 klu"
-COLLAPSE = re.compile(r"timestep too small", re.I)
+# The decks run at the whole-column settings of revmac.column (reltol 1e-3 with
+# KLU). Against reltol 1e-4 with Sparse these took 0.45 of the CPU time on run B
+# at ss_1p08V_m40C and 0.51 at ff_1p32V_85C, with the same codes and the
+# comparator inputs within 0.004 LSB. A deck whose step collapses is run again
+# with each of the fallbacks of column.DECK_VARIANTS in turn.
 
 # ---------------------------------------------------------------- mismatch probes
 # One device of the comparator's pair and one of the CDAC, read in every deck.
@@ -91,28 +89,26 @@ def stimulus(weights, levels, trims):
 SAVES = ["v(done)"] + [f"v(code{bit})" for bit in range(5)]
 
 
-def level_deck(title, weights, levels, trims, header, netlist, options=OPTIONS):
+def level_deck(title, weights, levels, trims, header, netlist, options=column.OPTIONS,
+               max_step_ns=5):
     stop = FIRST_START_NS + len(levels) * OPERATION_NS + PERIOD_NS
     probes = "\n".join(f"let {name} = {vector}\necho \"{name} = $&{name}\""
                        for name, vector in PROBES.items())
     control = ("set wr_singlescale\nset wr_vecnames\n"
                f"wrdata codes.txt {' '.join(SAVES)}\n{probes}")
     return column.deck(title, header, netlist, stimulus(weights, levels, trims), stop,
-                       weights=weights, saves=SAVES, control=control, options=options)
+                       weights=weights, saves=SAVES, control=control, options=options,
+                       max_step_ns=max_step_ns)
 
 
 def run_deck(name, make_deck, workdir, fallbacks):
-    """Runs a deck at OPTIONS, or at FALLBACK_OPTIONS where its step collapsed."""
-    try:
-        return spice.run(make_deck(OPTIONS), workdir / name, name)
-    except spice.SpiceError:
-        log = workdir / name / f"{name}.log"
-        if not (log.exists() and COLLAPSE.search(log.read_text())):
-            raise
-    fallbacks.append(name)
-    print(f"column: {name} collapsed at {OPTIONS}, run again at {FALLBACK_OPTIONS}",
-          file=sys.stderr)
-    return spice.run(make_deck(FALLBACK_OPTIONS), workdir / name, name)
+    """Runs a deck with each of column.DECK_VARIANTS in turn until its step no
+    longer collapses, and notes each deck that needed a fallback."""
+    def counted(**variant):
+        if variant:
+            fallbacks.append(name)
+        return make_deck(**variant)
+    return spice.run_options(counted, workdir / name, name, column.DECK_VARIANTS)
 
 
 def run_codes(name, make_deck, workdir, count, vdd, probes, fallbacks):
@@ -174,10 +170,10 @@ def main():
     found = {}
 
     def convert(name, trims):
-        def trim_deck(options):
+        def trim_deck(**variant):
             return level_deck(f"whole column, level {TRIM_LEVEL} at trim codes {trims}",
                               TRIM_WEIGHTS, [TRIM_LEVEL] * len(trims), trims, header, netlist,
-                              options)
+                              **variant)
         codes = run_codes(name, trim_deck, workdir, len(trims), vdd, probes, fallbacks)
         found.update(zip(trims, codes))
 
@@ -192,9 +188,9 @@ def main():
     # ---------------------------------------------------------------- levels
     results = []
     for name, (weights, levels) in RUNS.items():
-        def run_deck_text(options, name=name, weights=weights, levels=levels):
+        def run_deck_text(name=name, weights=weights, levels=levels, **variant):
             return level_deck(f"whole column, run {name}, weights {weights:04x}, trim {trim}",
-                              weights, levels, [trim] * len(levels), header, netlist, options)
+                              weights, levels, [trim] * len(levels), header, netlist, **variant)
         codes = run_codes(f"run_{name}", run_deck_text, workdir, len(levels), vdd, probes,
                           fallbacks)
         results += list(zip(levels, codes))

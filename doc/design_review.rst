@@ -143,19 +143,27 @@ landing, with its sign-off run on a clean clone.
      - The trim was searched on a deck of the CDAC and comparator alone,
        whose mismatch draw is not the column's.
      - high
-     - The column bench converts level 8 at trim codes 0 to 15 in a
-       whole-column deck of the same netlist as runs A and B, and sets
-       TRIM to the centre of the window of codes that decode it. Each deck
-       prints the threshold shift of one comparator input device and one
-       CDAC switch, and the bench stops if they differ between decks.
+     - The column bench converts level 8 at the even trim codes, then at
+       the odd codes beside the window that they show, in whole-column
+       decks of the same netlist as runs A and B, and sets TRIM to the
+       centre of the window of codes that decode it. Each deck prints the
+       threshold shift of one comparator input device and one CDAC switch,
+       and the bench stops if they differ between decks.
      - ``column``, and the stretch row ``decode_mismatch`` (20 samples at
-       ss_1p08V_m40C).
+       ss_1p08V_m40C), which still misses at three samples: with mismatch
+       the IL ramps and the OTA settle too late for the P sample (design
+       notes, section 2.13).
    * - T3
      - No figure showed how close each decision comes to its threshold.
      - medium
      - The thresholds bench bisects the switching point of the CDAC and
        comparator at each half level from -0.5 to 16.5 and prints its error
        and the comparator's input common mode.
+       With the charge amplifier's steps it shows the top-level lean: at
+       ss the step is 1.1 percent below VREF/16 and the thresholds grow
+       0.68 percent faster, 0.14 LSB at level 16 in all. The lean is not
+       mended, because the charge amplifier's part has no cause found yet
+       (design notes, section 1.19).
      - ``thresholds`` at every corner, row ``threshold_error`` of the
        project's own.
    * - T4

@@ -176,9 +176,27 @@ figure, run on the working tree of the change that they describe.
    and at the crossing ss_1p32V_m40C it steps by 0.078 LSB between codes
    15 and 16, where the CDAC's largest unit takes over. A trim centred on
    level 8 therefore leaves the top levels with the least margin on their
-   upper side, which is where the failing mismatch samples miss. This
-   systematic error is not mended yet; the model will take these
-   thresholds.
+   upper side, which is where the failing mismatch samples miss.
+
+   The lean has two parts, read on 2026-12-26 from the decks of the CI run
+   of commit 82c69bb, run B re-run by hand with OUT and the sampling
+   signals saved. The charge amplifier's step, OUT at the P sample less OUT
+   at the N sample, grows by 34.2 to 34.3 mV a level at tt and ff and by
+   33.8 to 34.0 mV at ss, against VREF/16 = 34.4 mV: 0.3, 0.2 and 1.1
+   percent low. The CDAC's thresholds in that run's threshold bench grow
+   0.39 (tt), 0.25 (ff) and 0.68 (ss) percent faster than VREF/16. The two
+   add up to 0.06, 0.04 and 0.14 LSB at level 16 against a trim centred on
+   level 8. At ss OUT is settled at the P sample (it moves by 0.2 to 0.45
+   mV in the last 10 ns), LINE moves by 0.3 mV from level 9 to level 16,
+   and the plates reach 0.05 mV, so the 1.1 percent is neither settling
+   nor the OTA's gain; its cause is not found yet. A threshold bench at ss
+   with the DAC settling for 125 ns instead of 62.5 ns gave the same errors
+   at codes 8 to 16 (run by hand on a copy of the bench), so the CDAC's
+   part is not settling either. The lean is not mended. Moving the CDAC's
+   gain to meet the charge amplifier's would trade it for an error of the
+   threshold row, which judges the CDAC against VREF/16, so the mend
+   belongs in the charge amplifier at ss once its cause is found. The model
+   will take the thresholds and steps of these benches.
 
 2 Benches and tools
 -------------------
@@ -281,10 +299,9 @@ figure, run on the working tree of the change that they describe.
    level. Sample 15 took trim 10 from a window of 7 to 13 and read levels 15
    and 16 one code low, the same top-level lean as before (1.19). Sample 4
    found its window at 11 to 15, against the top of the trim range, and its
-   codes are wrong in both directions (levels 0 to 2 one high, levels 9, 15
-   and 16 one low), so it is not an offset that any trim removes. No
-   threshold run of that sample with mismatch was made, so its cause is not
-   yet located.
+   codes are wrong in both directions (levels 0 to 2 one code high, levels
+   9 to 14 one code low and levels 15 and 16 two low), so it is not an
+   offset that any trim removes. 2.13 gives the cause of each miss.
 
 2.12 Step collapse at VREF
    In the same CI run the power bench at tt_1p20V_27C and the threshold
@@ -303,6 +320,66 @@ figure, run on the working tree of the change that they describe.
    passed on its rerun, with 40.9 uW and the right codes, in 33 CPU minutes
    (``signoff sim signoff/revmac.toml power --corner tt_1p20V_27C --samples
    0``). The cause at VREF was not found.
+
+   In the CI run here of commit aec7528 (2026-12-26) the trim deck of the
+   column at fs_1p08V_85C collapsed again, at 3.697 us, and its fallback at
+   reltol 1e-4 ran for ten minutes. Re-run by hand, the deck collapsed at
+   the same instant with reltol 1e-3 and KLU, and with gmin 1e-11 added.
+   It completed with a maximum step of 2 ns (274 CPU seconds), without KLU
+   (273 s), and at reltol 1e-4 with KLU (484 s), all with the same eight
+   codes. A collapsed whole-column deck, in the column bench and in the
+   others, is now run again first with the 2 ns step at its own reltol,
+   and then at reltol 1e-4 with KLU and the 2 ns step. The log of each
+   collapsed run is kept beside the next one.
+
+2.13 Causes of the three mismatch misses
+   Run B of samples 4, 15 and 20 at ss_1p08V_m40C from the CI run of commit
+   82c69bb was re-run by hand with every IL, OUT, LINE and the sampling
+   signals saved, at the bench's settings, beside run B without mismatch.
+   The cause is the same in all three: with mismatch the IL ramps, and the
+   OTA behind them, are slower, so OUT is still rising when CDAC P samples
+   it at the end of cycle 2.
+
+   ===========  ===================  ===================  ================
+   Run B at ss  IL fall 0.5 to       OUT rise in the      Step a level,
+                0.05 V, level 16     10 ns before the     levels 9 to 16
+                (16 rows)            P sample             (P less N)
+   ===========  ===================  ===================  ================
+   no mismatch  61 to 81 ns          0.2 to 0.45 mV       34.1 to 34.3 mV
+   sample 4     84 to 164 ns         5.5 to 17.6 mV       32.0 to 32.8 mV
+   sample 15    52 to 101 ns         1.6 to 2.5 mV        33.6 to 33.9 mV
+   sample 20    70 to 104 ns         1.2 to 2.0 mV        33.8 to 33.9 mV
+   ===========  ===================  ===================  ================
+
+   Samples 15 and 20 lose 1 to 1.5 percent of the step, 0.16 to 0.26 LSB
+   at level 16 against their level-8 trim, which with the lean of 1.19 puts
+   levels 15 and 16 one code low. Sample 4 is the extreme: the step is
+   5 to 7 percent low and row 15's ramp alone takes 164 ns. A conversion
+   gain that low, with the trim centred on level 8, reads the low levels
+   high and the high levels low, as its codes show (levels 0 to 2 one code
+   high, levels 9 to 16 up to two codes low). The re-run gave the CI run's
+   codes for all eight levels.
+
+   Two attempts to make the ramps follow the bias less, on sample 4's run
+   B deck at its trim of 13 with only the named devices changed (same seed,
+   same instances in the same order; the two mismatch probes printed the
+   same values as the CI run):
+
+   - Ramp devices of 2 um by 4 um instead of 1 um by 2 um, four times the
+     area. In these models the longer device has the lower threshold, so
+     the ramps ran 2.5 times faster (34 to 54 ns) and OUT settled (0.7 to
+     1.7 mV in the last 10 ns), but the step fell from 34.3 to 33.5 mV a
+     level, LINE fell to 54 mV against the 50 mV of line_above_ground, and
+     at the CI run's trim of 13 level 9 read one code high and level 16
+     one low. Not kept: the ramp must not outrun the OTA (1.13).
+   - The same with the constant-gm core at twice its length and four times
+     its area. The bias currents moved with it, OUT stopped rising at about
+     0.62 V and levels 11 to 16 read 17 or 18. Not kept.
+
+   A mend has to cut the ramp's spread without moving its mean: for
+   example the ramp mirror in strong inversion from a diode of its own, or
+   a longer compute phase, which the plan's timing does not allow. The
+   stretch row stays listed in signoff/pending with these causes.
 
 3 Layout
 --------
@@ -389,6 +466,26 @@ row_step) and from ``make rules``, on the working tree of each step.
    On the extracted array a whole column bench run took 20 CPU minutes at
    tt and ss with sixteen trim codes and reltol 1e-3, and 15 minutes at ff
    with the two-stage search and KLU.
+
+   ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device,
+   so every deck with the logic in d_cosim runs at trtol 1; the control
+   variable xtrtol keeps another value. On run B of the extracted array
+   (decks of the CI run of commit 82c69bb, run by hand), xtrtol 7 took 0.58
+   of the transient iterations at ss and at ff (25844 against 44333, and
+   24936 against 46105). At ss it gave the same eight codes with the
+   comparator inputs 20 ps before each decision within 0.31 mV (0.018 LSB
+   of 17.8 mV); at ff three of the eight codes were wrong. xtrtol 3
+   collapsed at ss at 2.69 us. Neither was kept.
+
+   The other whole-column benches (standby, wake, leakage and power) ran at
+   reltol 1e-4 with Sparse. The standby deck at ss_1p08V_m40C, run by hand
+   at reltol 1e-3 with KLU, read all 20 bits right in 54864 transient
+   iterations, so standby and wake, which hold the logic in d_cosim, now
+   run at the column bench's settings, with the fallbacks of 2.12. The
+   power deck at tt, with the logic as kit cells, collapsed at reltol 1e-3
+   with KLU with both the 5 ns and the 2 ns maximum step (``signoff sim
+   ... power --corner tt_1p20V_27C``), so power and leakage stay at reltol
+   1e-4.
 
 4.2 Budget of each bench
    The CI run of commit 82c69bb on a clean clone (``bash .ci/run``, 8

@@ -114,16 +114,25 @@ def weight_ic(weights, netlist, prefix="xcol.xarray"):
     return "\n".join(lines)
 
 
-# The step of a whole-column deck collapses now and then at VREF ("timestep too
-# small"). The power deck at tt collapsed at the same instant with reltol 1e-3 and
-# with KLU, and passed with a maximum step of 2 ns.
-DECK_VARIANTS = [{}, {"max_step_ns": 2}]
+# Whole-column decks with the logic in d_cosim run at reltol 1e-3 with KLU,
+# which gave the codes and read bits of reltol 1e-4 in about half the CPU time
+# (design notes 4.1). Decks with the logic as kit cells stay at reltol 1e-4,
+# because the power deck collapsed at 1e-3 with both maximum steps (2.12). A
+# deck whose step collapses ("timestep too small", now and then at VREF) is run
+# again with a maximum step of 2 ns, which completed the power deck at tt and a
+# column trim deck at fs, and at reltol 1e-4 with KLU as the last resort.
+OPTIONS = "method=gear reltol=1e-3 klu"
+CELL_OPTIONS = "method=gear reltol=1e-4"
+DECK_VARIANTS = [{}, {"max_step_ns": 2},
+                 {"options": "method=gear reltol=1e-4 klu", "max_step_ns": 2}]
 
 
 def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
-         clock_gaps=(), saves=(), extra="", control="", options="method=gear reltol=1e-4",
-         max_step_ns=5):
-    """A whole-column deck. logic is "cosim" or "cells"."""
+         clock_gaps=(), saves=(), extra="", control="", options=None, max_step_ns=5):
+    """A whole-column deck. logic is "cosim" or "cells"; options default to
+    OPTIONS or CELL_OPTIONS by the logic."""
+    if options is None:
+        options = OPTIONS if logic == "cosim" else CELL_OPTIONS
     inputs = bits(INPUTS)
     outputs = bits(OUTPUTS)
     pins = [name for name in inputs if name not in ("clk", "rst_n", "dec", "sense")]

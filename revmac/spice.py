@@ -64,6 +64,8 @@ def run_options(make_deck, workdir, name, variants):
             last = index == len(variants) - 1
             if last or not (log.exists() and COLLAPSE.search(log.read_text())):
                 raise
+            # the collapsed run's log stays beside the next run's
+            log.rename(log.with_name(f"{name}.collapsed{index}.log"))
             print(f"{name}: the step collapsed with {variant or 'the defaults'}, "
                   f"run again with {variants[index + 1]}", file=sys.stderr)
 

@@ -49,3 +49,29 @@ def test_wider_of_two_runs_in_both_orders():
 def test_no_code_decodes_fails():
     with pytest.raises(RuntimeError):
         bench.trim_window({code: 15 for code in range(16)}, WANTED)
+
+
+def test_collapsed_decks_run_the_fallbacks_in_turn(tmp_path, monkeypatch):
+    """A deck that collapses twice runs with the 2 ns step, then at reltol 1e-4,
+    and each of those two runs counts in fallback_runs."""
+    texts = []
+
+    def run(text, workdir, name):
+        texts.append(text)
+        pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
+        log = "doAnalyses: TRAN: Timestep too small" if len(texts) < 3 else "ok"
+        (pathlib.Path(workdir) / f"{name}.log").write_text(log)
+        if log != "ok":
+            raise bench.spice.SpiceError(log)
+        return log
+
+    def make_deck(options=bench.column.OPTIONS, max_step_ns=5):
+        return f".option {options}\ntran 1n 100n 0 {max_step_ns}n"
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    fallbacks = []
+    assert bench.run_deck("trim", make_deck, tmp_path, fallbacks) == "ok"
+    assert texts == [".option method=gear reltol=1e-3 klu\ntran 1n 100n 0 5n",
+                     ".option method=gear reltol=1e-3 klu\ntran 1n 100n 0 2n",
+                     ".option method=gear reltol=1e-4 klu\ntran 1n 100n 0 2n"]
+    assert fallbacks == ["trim", "trim"]

@@ -29,6 +29,9 @@ def test_collapse_then_pass(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", run)
     assert spice.run_options(deck, tmp_path, "power", [{}, {"max_step_ns": 2}]) == "ok"
     assert calls == ["tran 1n 100n 0 5n", "tran 1n 100n 0 2n"]
+    # the collapsed run's log is kept under its own name
+    assert "Timestep too small" in (tmp_path / "power.collapsed0.log").read_text()
+    assert (tmp_path / "power.log").read_text() == "ok"
 
 
 def test_other_error_is_not_retried(tmp_path, monkeypatch):
