@@ -40,7 +40,9 @@ def main():
         column.deck, "power: three operations, logic as kit cells", header, netlist, stim,
         end + PERIOD_NS, weights=WEIGHTS, logic="cells", saves=saves,
         control=control)
-    spice.run_options(make_deck, workdir / "power", "power", column.DECK_VARIANTS)
+    # The deck collapsed at tt with the 5 ns step in every run so far (design
+    # notes 2.12), after about nine minutes, so it starts with the 2 ns step.
+    spice.run_options(make_deck, workdir / "power", "power", column.DECK_VARIANTS[1:])
     waves = column.read_columns(workdir / "power" / "supply.txt")
 
     codes = column.codes_at_done(waves, vdd)

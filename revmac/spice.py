@@ -41,7 +41,7 @@ def check(deck, returncode, log):
     return log
 
 
-def run(deck_text, workdir, name="run", timeout=1800):
+def run(deck_text, workdir, name="run", timeout=3600):
     """Writes NAME.sp in workdir, runs it, and returns the log text."""
     deck = prepare(deck_text, workdir, name)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
