@@ -82,12 +82,24 @@ sim: all
 .PHONY: crossings
 
 CROSSINGS       := ss_1p32V_m40C,ff_1p08V_85C,ff_1p08V_m40C,ss_1p08V_m40C_passive_bcs,ff_1p32V_85C_passive_wcs
-CROSS_BENCHES   := transfer floating loopgain startup offset \
-                   $(if $(shell grep -s 'name = "thresholds"' signoff/revmac.toml),thresholds) column_b
+CROSS_BENCHES   := transfer floating loopgain startup offset model column_b
 
 crossings: cosim logic
 	signoff sim crossings/revmac_crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) \
 	    --samples 0 -j 3 --out $(BUILD)/crossings
+
+# ---------------------------------------------------------------- flow
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run.py
+
+# ---------------------------------------------------------------- datasheet plots
+# from the folders of the last sign-off run; the PNG files are committed
+.PHONY: plots
+
+plots: layout
+	$(PYTHON) tools/plots.py $(BUILD)/signoff/revmac --out doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -47,22 +47,27 @@ ss_1p08V_m40C_passive_bcs with "timestep too small" at node vref at 133 ns,
 with that deck at reltol 1e-3. The threshold deck has since gained KLU
 (design notes, section 2.12), and the crossings were not run again with it.
 
+The threshold deck now runs inside the model bench, which also takes the
+amplifier's step and the transfer at its corner, so ``make crossings`` runs
+the model bench in place of the threshold bench. The model bench has not
+been run at the crossing corners.
+
 3 Charge amplifier
 ------------------
 
 The transfer bench gives the figures below at level 16, with the limits of the
 rows that hold them.
 
-=============================  ==========  ============  ===========  ==========  ==========
-Corner                         INL (step)  Full scale    LINE lowest  OUT highest OUT lowest
-=============================  ==========  ============  ===========  ==========  ==========
-limit                          0.25        0.5 V or more 0.05 V       0.95 V      0.05 V
-ss_1p32V_m40C                  0.0027      0.5499 V      0.167 V      0.836 V     0.239 V
-ff_1p08V_85C                   0.0106      0.5468 V      0.123 V      0.874 V     0.220 V
-ff_1p08V_m40C                  0.0024      0.5494 V      0.151 V      0.866 V     0.228 V
-ss_1p08V_m40C_passive_bcs      0.0036      0.5486 V      0.170 V      0.829 V     0.237 V
-ff_1p32V_85C_passive_wcs       0.0031      0.5491 V      0.127 V      0.901 V     0.221 V
-=============================  ==========  ============  ===========  ==========  ==========
+=============================  ==========  ==============  ===========  ============  ============
+Corner                         INL (step)  Full scale      LINE lowest  OUT highest   OUT lowest
+=============================  ==========  ==============  ===========  ============  ============
+limit                          0.25        0.5 V or more   0.05 V       0.95 V        0.05 V
+ss_1p32V_m40C                  0.0027      0.5499 V        0.167 V      0.836 V       0.239 V
+ff_1p08V_85C                   0.0106      0.5468 V        0.123 V      0.874 V       0.220 V
+ff_1p08V_m40C                  0.0024      0.5494 V        0.151 V      0.866 V       0.228 V
+ss_1p08V_m40C_passive_bcs      0.0036      0.5486 V        0.170 V      0.829 V       0.237 V
+ff_1p32V_85C_passive_wcs       0.0031      0.5491 V        0.127 V      0.901 V       0.221 V
+=============================  ==========  ==============  ===========  ============  ============
 
 The floating-plate bench, with fifteen weight-0 rows selected beside one
 weight 1, gives the errors below against the limit of 0.05 LSB.

@@ -136,9 +136,11 @@ landing, with its sign-off run on a clean clone.
      - The column bench runs one ngspice at a time. Simulator settings were
        measured on level runs and kept only where codes and thresholds did
        not move (design notes, section 4). Every bench has a CPU budget
-       from its measured cost.
-     - The CI run of this change: wall time and the CPU minutes of each
-       bench in the design notes, section 4.
+       from its measured cost. Not closed: the CI run of commit c51bd68
+       took 79 minutes against the aim of 60, and the column bench is 411
+       of its 587 worker minutes.
+     - The CI run of commit c51bd68: wall time and the minutes of each
+       bench in the design notes, section 4.2; open in the pending list.
    * - T2
      - The trim was searched on a deck of the CDAC and comparator alone,
        whose mismatch draw is not the column's.
@@ -203,6 +205,9 @@ landing, with its sign-off run on a clean clone.
    * - T8
      - The development decks were not product benches.
      - low
-     - Not built yet. The model's block benches, which replace the decks
-       in ``benches/dev``, come with the model.
-     - Stands in ``signoff/pending`` under the model.
+     - The model bench runs its own block runs at its corner: the charge
+       amplifier's step and settling on the transfer deck's circuit, the
+       thresholds deck and a bisection at a second trim code. The
+       development decks were removed.
+     - ``model`` at every corner, rows ``model``, ``model_typical`` and
+       ``threshold_error``.

@@ -5,8 +5,9 @@ Each entry records a failure met while the column was designed, its cause and
 the fix that was made.
 
 Where the figures come from: entries 1.1 to 2.8 report development runs of
-2026-12-25, made while the blocks were designed, with the benches in
-``benches/dev`` and the benches of ``signoff/revmac.toml`` on the circuit as
+2026-12-25, made while the blocks were designed, with development decks
+(removed once the model bench's block runs took their place) and the
+benches of ``signoff/revmac.toml`` on the circuit as
 it stood then, at the corner that each entry names (typical where it names
 none). Only 1.2 names its bench. The command lines and logs of those runs
 were not kept, so their figures record what was seen and cannot be traced
@@ -29,7 +30,8 @@ figure, run on the working tree of the change that they describe.
    the leakage of a floating plate. In the kit's models the threshold falls
    with length at this width (0.375 V at 0.13 um, 0.24 V at 0.3 um), so at
    ff 1.32 V 85 C the 0.3 um device leaked 2.66 nA against 0.35 nA at
-   0.13 um (``benches/dev/bitcell_leak.sp``). The gate NMOS is 0.15/0.13 um.
+   0.13 um (a development deck of the bit cell's leakage). The gate NMOS is
+   0.15/0.13 um.
 
 1.3 Floating W = 0 plates at the fast corner
    A W = 0 plate drifts through the leakage of its gate NMOS once IL falls.
@@ -119,8 +121,10 @@ figure, run on the working tree of the change that they describe.
    Third, the drawn array shields the IL stripe of the gate PMOS from its
    plate stripe (layout, 3.2). The NMOS's stripes stand too close for a
    shield, and each IL still couples 0.146 fF into its own plate. The figure
-   with the thin-oxide gate on the extracted array is in the README. The row
-   floating_plates stays in ``signoff/pending`` while it misses.
+   with the thin-oxide gate on the extracted array is in the datasheet. The
+   row floating_plates stays in ``signoff/pending`` while it misses, and the
+   three attempts are recorded one a file in ``doc/attempts``, which the
+   row's out_of_reach list names.
 
 1.15 Thick-oxide gate too weak at the slow corner
    During the second attempt of 1.14 the thick-oxide gate at 0.3/0.45 um
@@ -487,32 +491,191 @@ row_step) and from ``make rules``, on the working tree of each step.
    ... power --corner tt_1p20V_27C``), so power and leakage stay at reltol
    1e-4.
 
+   The threshold and offset decks were tried at other settings on
+   2026-12-26, with the decks that the CI run of commit c51bd68 wrote, run
+   by hand one ngspice process a deck with up to seven beside it. Each
+   transient of those decks starts from an operating point, and its time
+   goes to device evaluation (2.06 of 2.33 s in one threshold transient at
+   ss, 944 time points). The table gives what each gave against the
+   decks as run in CI (reltol 1e-4, KLU in the threshold deck only).
+
+   ===============================  =======================================  ====
+   Setting (gear in every case)     Result                                   Kept
+   ===============================  =======================================  ====
+   thresholds, reltol 1e-3, KLU     every switching point within 0.016 LSB   no
+                                    at the five corners (``signoff sim ...
+                                    thresholds``), 388 against 528 CPU s at
+                                    ss
+   thresholds, reltol 1e-3, KLU,    switching points moved by up to 0.086    no
+   maximum step 1 ns                LSB at ss and 0.30 LSB at ff
+   offset, reltol 1e-3, KLU,        offset_lsb moved from -0.193 to 0.018    no
+   maximum step 1 ns                at sample 1
+   offset, reltol 1e-3, KLU         offset and trim step unchanged at        no
+                                    samples 1 and 2 in 0.70 and 0.91 of the
+                                    CPU time; in the run of all 30 samples
+                                    (``signoff sim ... offset --samples
+                                    30``) the step collapsed at VREF at
+                                    sample 17
+   ===============================  =======================================  ====
+
+   The threshold setting met the measure of T1 (within 0.02 LSB at ss and
+   ff) but was not kept: the offset deck holds the same CDAC and comparator
+   and collapsed at 1e-3 with KLU, and a plain deck has no fallback, so one
+   collapse would end the sign-off for about two minutes of wall time.
+
+   The power deck at tt collapsed with the 5 ns step in the CI runs of
+   commits 82c69bb and c51bd68 and in the separate run of 2.12; in the
+   last CI run it collapsed after eight and a half minutes, and its rerun
+   with the 2 ns step took 25 minutes of wall time, 33 minutes in all
+   against the bench's time-out of 40. The CI run of commit aec7528 on
+   the project's CI machine took 84 minutes and ended in a failure of
+   signoff/revmac.toml whose lines were not shown; a time-out of this
+   bench is one cause that fits.
+   It now starts with the 2 ns step, and its time-out is 60 minutes. The
+   time-out of any one ngspice run in the Python benches is one hour, so
+   that the bench's own time-out in ``signoff/revmac.toml`` governs.
+
 4.2 Budget of each bench
-   The CI run of commit 82c69bb on a clean clone (``bash .ci/run``, 8
-   cores, 2026-12-25) took 72 minutes of wall time and 471 CPU minutes, and
-   ended in SIGNOFF FAIL on the two collapses of 2.12. The table gives each
-   bench's minutes in that run, summed over its runs from the file times of
-   each run folder, with eight workers on eight cores and up to two other
-   ngspice processes beside them.
+   The CI run of commit c51bd68 on a clean clone (``bash .ci/run`` with an
+   empty HOME, 8 cores, 2026-12-26) took 79 minutes of wall time and ended
+   in SIGNOFF OPEN for ``signoff/revmac.toml`` and SIGNOFF PASS for
+   ``signoff/revmac_array.toml``. The table gives each bench's worker
+   minutes in that run, summed over its runs from the file times of each
+   run folder by ``tools/bench_minutes.py``, with eight workers on eight
+   cores. It is the budget of each bench, and each time-out in
+   ``signoff/revmac.toml`` stands at 1.6 times its longest run or more.
 
    ==========  =====  ========  =============
    Bench       Runs   Minutes   Longest run
    ==========  =====  ========  =============
-   column      25     387       22.7
-   standby     5      60        13.4
-   offset      30     54        2.2
-   thresholds  5      32        7.3
-   power       1      10        10.1
-   transfer    5      8         1.8
-   leakage     1      6         6.3
-   wake        1      5         4.5
-   loopgain    5      4         1.1
-   floating    5      2         0.3
-   startup     5      0.5       0.1
+   column      25     410.7     27.5
+   thresholds  5      60.4      15.3
+   offset      30     37.2      1.4
+   power       1      33.2      33.2
+   standby     5      27.1      6.3
+   leakage     1      5.8       5.8
+   transfer    5      5.7       1.3
+   floating    5      3.2       0.8
+   loopgain    5      2.1       0.5
+   wake        1      1.4       1.4
+   startup     5      0.3       0.1
+   all         89     587.2
    ==========  =====  ========  =============
 
-   The column bench is two thirds of the cost, and its 20 mismatch samples
-   at ss alone are about 310 minutes. The sign-off does not yet meet the
-   aim of 60 minutes of wall time on 8 cores. Three changes were made to cut
-   it (reltol 1e-3 with KLU, one process a worker, the two-stage trim
-   search), and no row, sample or corner was dropped.
+   The power run collapsed with the 5 ns step and passed on its rerun with
+   the 2 ns step (4.1), and four column decks ran on a fallback. The same
+   threshold deck took 12.0 and 17.4 s of CPU on an idle machine at two
+   times of the day, and eight copies side by side took 12.5 to 16.2 s
+   each, so the machine's speed varies by up to 1.45 times and parallel
+   load alone does not slow a run.
+
+   A column run is 27 conversions (eight trim codes, two edge codes, nine
+   levels in run A and eight in run B) behind four preambles of 1.25 us.
+   At nominal speed a preamble takes 16 s of CPU, and a conversion 18 s at
+   level 0 and 30 s at level 8, so a run is 11.7 to 13.2 CPU minutes and
+   about 16 worker minutes in CI. The column's 25 runs, about 300 CPU
+   minutes, and the rest, about 130, give a floor of 54 minutes of wall
+   time on eight ideal cores at nominal speed, and about 72 at the speed
+   seen in CI. The aim of 60 minutes therefore needs the column's cost cut
+   by about a third. An adaptive trim search inside one deck, merged with
+   run A, would save one preamble and two or three conversions a sample,
+   11 to 17 percent, and was not built.
+
+   Four attempts were recorded, and no row, sample or corner was dropped.
+
+   ==========  ===============================================  ===========
+   Commit      Change                                           CI wall time
+   ==========  ===============================================  ===========
+   82c69bb     reltol 1e-3 with KLU on the column decks, one    72 min
+               ngspice process a worker, two-stage trim search
+   aec7528     pending rows only, on the project's CI machine   84 min,
+                                                                failed
+   c51bd68     standby and wake decks at reltol 1e-3 with KLU,  79 min
+               fallback chain for every column deck
+   363d769     power deck starts with the 2 ns step             not run to
+                                                                its end
+   ==========  ===============================================  ===========
+
+   The aim of 60 minutes of wall time is not met and stays open in
+   ``signoff/pending``.
+
+5 Model, logic and flow
+-----------------------
+
+The runs of this section were made on 2026-12-26 on the working tree of the
+change that added the model, with ``signoff sim signoff/revmac.toml BENCH
+--corner CORNER --samples 0`` unless another command is named.
+
+5.1 Icarus and $countones of an expression
+   The first model counted the selected W = 1 rows with
+   ``$countones(sel & weight)`` and gave level 9 for eight rows. Icarus 13
+   returned 13 for ``$countones(16'h00ff & 16'hffff)`` and 8 for the same
+   value held in a variable, in a two-line test. The model now puts the
+   rows in a variable before counting them.
+
+5.2 Offset between the samples with no row selected
+   The model applied its offset only when a row was selected, so OUT at the
+   P sample equalled the N sample at level 0. The step run shows 0.05 mV
+   at tt and 0.17 mV at ss between the two samples with no input line
+   moving. The offset is now applied from the N sample on.
+
+5.3 Settling of the model at a slow loop
+   The step is taken from the settled level 16, not from its P sample,
+   because the model settles toward its step by itself. The slew is the
+   steepest rise between tenths of the step, since the select edge gives a
+   spike of 0.08 V/ns for under a nanosecond, and the time constant is a
+   log-linear fit of the slope between 25 and 1 percent of the slew. With
+   these the model is within 0.002 step of the transistors at tt and 0.021
+   at ss. The model slews at one rate for every level, while each input
+   line ramps on its own current, and it switches at once from slew to an
+   exponential. Both are small against the row at the five corners, and
+   both show at a loop that is still settling at the P sample (5.4).
+
+5.4 Planted fault of the model
+   Slips that cut the OTA's output swing did not compress the top levels
+   at tt, because the gain-boosted loop still drove OUT to 0.85 V. The INL
+   stayed at 0.002 step with the cascode bias device drawing four times its
+   current, and with the booster bias device at 0.15/5 um; it reached 0.026
+   step with that device at 0.15/10 um and 0.006 step with the booster
+   mirror at 0.3 um. The planted fault is the OTA tail reference of the
+   bias drawn at the minimum width of 0.15 um in place of 0.85 um. The OTA
+   tail falls to about 1.2 uA, OUT at level 16 reads 0.686 V at the P
+   sample against 0.771 V settled, and the model, built from the step run,
+   places it at 0.752 V, so max_error_steps is 2.41 at tt and the rows
+   ``model`` and ``model_typical`` fail. The runs were made on a copy of
+   the project with the patch applied.
+
+5.5 Figures that began with "error"
+   The error-line pattern of the Python benches matched any log line that
+   began with "error", so the thresholds deck's figures ``error_codeN``
+   stopped the model bench. The pattern now takes "error" as a whole word
+   only.
+
+5.6 Weight requests and READY
+   The logic bench (``python3 benches/logic.py``) showed that the control
+   holds one weight request during an access or an operation and drops a
+   further one: writes asked on four consecutive cycles wrote rows 0, 1
+   and 2 and not the fourth, and two writes asked during one operation
+   kept the first. This is the control's contract, and the datasheet
+   states it. READY rises eight CLK edges after PD falls, through the
+   column's wake synchroniser and the control's own, and six after RST_N
+   rises with PD already low. The bench checks both counts.
+
+5.7 Clock tree and density of the routed control
+   In the flow (``python3 flow/run.py``) a clock buffer distance of 100 um
+   left the root buffer driving 16 loads against the kit's limit of 8, and
+   50 um met it. The tree's dummy loads showed minimum-capacitance
+   violations of -0.00 in the timing report, and the tree is built without
+   them. A core of 110 um routed clean at 79 percent utilisation, and the
+   die is 180 um with a core of 140 um, at 52 percent, to leave room.
+
+5.8 Cost of the new benches
+   Each figure below is the user CPU time of one run under ``/usr/bin/time``
+   on an otherwise lightly loaded machine. The model bench took 392 s at
+   tt_1p20V_27C, 421 s at ss_1p08V_m40C and 401 s at ff_1p32V_85C, of which
+   the thresholds deck is about 270 s; the step run takes about 26 s, the
+   transfer deck 55 s and the trim bisection the rest. The logic bench took
+   2 s, and the flow bench 73 s of user time in 83 s of wall time. The
+   thresholds deck no longer runs as a bench of its own, so the model bench
+   adds about 2 CPU minutes a corner to the sign-off, and its planted fault
+   runs it once more at tt.

@@ -10,7 +10,8 @@ import sys
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = PDK / "libs.tech/ngspice/osdi"
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-FATAL = re.compile(r"^(error|.*\bfatal\b|.*simulation interrupted|.*timestep too small)", re.I)
+# "error" as a whole word, so that figures such as error_code8 are not taken for one
+FATAL = re.compile(r"^(error\b|.*\bfatal\b|.*simulation interrupted|.*timestep too small)", re.I)
 
 
 class SpiceError(RuntimeError):

@@ -1,0 +1,486 @@
+Revmac datasheet
+================
+
+1 Description
+-------------
+
+Revmac is a charge-domain compute-in-memory column for IHP SG13G2. It gives a
+keyword-spotting engine a 16-input binary multiply-accumulate in one
+operation of eight CLK cycles, one microsecond at 8 MHz. Sixteen 8T bit cells
+hold the weights W. An input X = 1 switches the cap_cmim compute capacitor
+of its row from VREF to ground when the row holds W = 1, a folded-cascode
+charge amplifier integrates the charge, and a 5-bit SAR converts the output
+step. The result is CODE = popcount(X AND W) + 8.
+
+The column runs from 1.08 V to 1.32 V and from -40 C to 85 C with sg13_lv
+transistors only. The compute capacitors and the SAR share the bench
+reference VREF, so full scale does not follow the supply. The macro powers
+down with its weights kept.
+
+2 Block diagram
+---------------
+
+The blocks and their main signals are shown below.
+
+::
+
+    X[15:0] -> revmac_ctrl -sel-> revmac_rowdrv -IL-> revmac_array -LINE-> revmac_ota -OUT-+
+    VREF -----------------------> IL and DAC rail      Cf = 16 Cu <-----------------------+
+                                                                                          |
+    TRIM[3:0] -> revmac_comparator <- top plates <- revmac_cdac (P and N) <---------------+
+    PD -> revmac_bias (constant gm, start-up, VCM, VCMP) -> OTA, CDAC, IL ramps
+    CLK, START, RST_N -> revmac_ctrl (SystemVerilog) -> CODE[4:0], DONE, READY
+
+The analog blocks are SPICE subcircuits in ``cells/``, wired with the
+kit-cell switch drivers, the always-on isolation gates and the PMOS header
+of the logic rail in ``revmac_analog``. The control is ``revmac_ctrl``.
+
+3 Pins
+------
+
+Digital inputs are taken at the rising edge of CLK, except PD and RST_N.
+
+=============  =========  ===================================================
+Pin            Direction  Function
+=============  =========  ===================================================
+VDD, VSS       supply     1.08 V to 1.32 V
+VREF           input      0.55 V reference, full scale of compute and SAR
+CLK            input      8 MHz, may stop in power-down
+RST_N          input      reset of the logic, active low, asynchronous
+                          assertion, release taken on CLK
+PD             input      power-down, active high, asynchronous; weights kept
+START          input      starts one operation at the next rising edge, where
+                          X is latched
+X[15:0]        input      binary inputs
+WADDR[3:0]     input      row of a weight access
+WDATA          input      weight to write
+WE, RE         input      weight write and read of one row, two CLK cycles
+                          an access; one request that arrives during an
+                          access or an operation is held, a further one is
+                          dropped
+RDATA          output     weight read back, valid one cycle after the access
+TRIM[3:0]      input      comparator offset trim, offset binary, 8 is zero
+CODE[4:0]      output     result, level + 8
+DONE           output     high for one cycle after every result
+READY          output     high eight CLK edges after PD falls, or six after
+                          RST_N rises with PD low
+=============  =========  ===================================================
+
+4 Operating conditions
+----------------------
+
+The corners of the sign-off are given in the table. VREF is 0.55 V at every
+corner, from a source of 100 ohm.
+
+==============  =======  ======  =====  ===============================
+Corner          Process  VDD     Temp   Passives (res, cap, hbt)
+==============  =======  ======  =====  ===============================
+tt_1p20V_27C    tt       1.20 V  27 C   typical
+ss_1p08V_m40C   ss       1.08 V  -40 C  wcs
+ff_1p32V_85C    ff       1.32 V  85 C   bcs
+sf_1p08V_m40C   sf       1.08 V  -40 C  typical
+fs_1p08V_85C    fs       1.08 V  85 C   typical
+==============  =======  ======  =====  ===============================
+
+5 Characteristics
+-----------------
+
+The table gives every figure of the specification and the project's own
+rows. The view says whether the figure comes from the model, from the
+schematic (every block a transistor schematic) with the array extracted from
+its layout, from the schematic alone where the bench holds no array, or from
+the RTL. Typical is the value at tt_1p20V_27C, and the least and greatest
+values are over the corners named. Runs are without mismatch unless a
+sample count is given.
+
+The runs are named by letter:
+
+- A: ``bash .ci/run`` on a clean clone of commit c51bd68, 2026-12-26. The
+  circuits, benches and layout of the rows it gives are unchanged since.
+- B: ``signoff sim signoff/revmac.toml BENCH --corner CORNER --samples 0``
+  on the working tree of the change that added this datasheet,
+  2026-12-26, one bench at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 10 10 10 14 10 5
+
+   * - Figure
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - View
+     - Corners
+     - Run
+   * - Levels of 0 to 16 decoded wrongly after trim (column)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, extracted array
+     - all five
+     - A
+   * - Levels decoded wrongly in 20 trimmed mismatch samples (column, stretch)
+     - 0
+     - 0 in 17 samples
+     - 
+     - 11 (sample 4), missed; 2 and 1 at samples 15 and 20
+     - schematic, extracted array
+     - ss
+     - A
+   * - Charge-amplifier INL against the endpoint line (transfer)
+     - 0.1 step at tt, 0.25 step
+     - 0.0019 step (tt)
+     - 0.0019 step
+     - 0.0127 step (ss)
+     - schematic, extracted array
+     - all five
+     - A, B
+   * - Full-scale output step (transfer)
+     - 0.5 V or more at ss
+     - 0.548 V (ss)
+     - 0.549 V
+     - 
+     - schematic, extracted array
+     - ss, tt
+     - A, B
+   * - Tian phase margin, compute phase (loopgain)
+     - 55 deg or more
+     - 75.1 deg (sf)
+     - 75.9 deg
+     - 77.6 deg (fs)
+     - schematic, extracted array
+     - all five
+     - A, B
+   * - Power-down release to the first correct code (wake)
+     - 3 us at ss
+     - 
+     - 
+     - 2.13 us (ss)
+     - schematic, extracted array
+     - ss
+     - A
+   * - Wake-up (wake, stretch)
+     - 1.5 us
+     - 
+     - 
+     - 2.13 us (ss), missed
+     - schematic, extracted array
+     - ss
+     - A
+   * - Bias within 5 percent after PD release or a supply ramp (startup)
+     - 1 us
+     - 0.240 us (ff)
+     - 0.259 us
+     - 0.288 us (ss)
+     - schematic
+     - all five
+     - A, B
+   * - Power-down current, clock stopped, weights held (leakage)
+     - 1 uA at ff
+     - 
+     - 
+     - 0.631 uA (ff)
+     - schematic, extracted array
+     - ff
+     - A
+   * - Weight bits read back wrongly after writes, reads and power-down (standby)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, extracted array
+     - all five
+     - A
+   * - Active power at one operation a microsecond (power)
+     - 50 uW at tt
+     - 
+     - 40.9 uW
+     - 
+     - schematic, extracted array, logic as kit cells
+     - tt
+     - A
+   * - Untrimmed offset of OTA and comparator over half the trim range, mean minus and plus 3 sigma (offset, 30 samples)
+     - within -0.75 and 0.75
+     - -0.380
+     - 
+     - 0.239
+     - schematic
+     - tt
+     - A
+   * - Model against the transistor transfer, worst level (model)
+     - 0.2 step
+     - 0.002 step (tt)
+     - 0.002 step
+     - 0.021 step (ss)
+     - model and schematic, extracted array
+     - all five
+     - B
+   * - Failed checks of the SAR control's bench (logic)
+     - 0
+     - 
+     - 0
+     - 
+     - RTL and model
+     - none
+     - B
+   * - Conversions checked by the SAR control's bench (logic)
+     - 10000 or more
+     - 
+     - 10601
+     - 
+     - RTL and model
+     - none
+     - B
+   * - Unknown outputs after reset (reset, Icarus)
+     - 0
+     - 
+     - 0
+     - 
+     - RTL
+     - none
+     - A
+   * - Violations of the routed control (flow)
+     - 0
+     - 
+     - 0
+     - 
+     - OpenROAD flow
+     - none
+     - B
+   * - Worst slack, 5 percent derate, slow and fast Liberty corners (flow)
+     - 0 ns or more
+     - 0.104 ns (fast)
+     - 
+     - 0.307 ns (slow)
+     - OpenROAD flow
+     - none
+     - B
+   * - Worst switching point of the CDAC and comparator after the level-8 offset (model, own row)
+     - 0.13 LSB
+     - 0.027 LSB (ff, fs)
+     - 0.039 LSB
+     - 0.106 LSB (ss)
+     - schematic
+     - all five
+     - B
+   * - Lowest LINE at level 16 (transfer, own row)
+     - 0.05 V or more
+     - 0.118 V (fs)
+     - 0.147 V
+     - 0.167 V (sf)
+     - schematic, extracted array
+     - all five
+     - A, B
+   * - Highest OUT at level 16 (transfer, own row)
+     - 0.95 V
+     - 0.836 V (ss)
+     - 0.854 V
+     - 0.873 V (ff)
+     - schematic, extracted array
+     - all five
+     - A, B
+   * - Lowest OUT at level 16 (transfer, own row)
+     - 0.05 V or more
+     - 0.218 V (fs)
+     - 0.227 V
+     - 0.236 V (ss)
+     - schematic, extracted array
+     - all five
+     - A, B
+   * - OUT error from fifteen floating W = 0 plates (floating, own row)
+     - 0.05 LSB
+     - 0.0555 LSB (ss)
+     - 0.0570 LSB
+     - 0.0873 LSB (ff), missed
+     - schematic, extracted array
+     - all five
+     - A, B
+   * - Word lines raised or weights changed at wake-up, logic as kit cells (leakage, own row)
+     - 0
+     - 
+     - 
+     - 0 (ff)
+     - schematic, extracted array
+     - ff
+     - A
+   * - Largest charge step of a row against Cf/16 (array_step, array row)
+     - 0.02 step
+     - 0.0019 step (ss)
+     - 0.0022 step
+     - 0.0022 step (tt)
+     - extracted array
+     - tt, ss, ff
+     - A
+   * - Area of the drawn array (revmac_array.area_um2)
+     - 
+     - 
+     - 19355 um2
+     - 
+     - layout
+     - 
+     - A
+
+The threshold error comes from the threshold deck, which now runs inside the
+model bench (run B); run A gave the same figures from it as a bench of its
+own. Noise is not given: ngspice has no
+periodic noise analysis and its devices are silent in transient, and no
+estimate from .noise was made.
+
+6 Timing of one operation
+-------------------------
+
+One operation takes eight CLK cycles. Cells with W = 1 hold their compute
+capacitor at VREF outside the compute phase, and their input line falls to
+ground in rows with X = 1, so OUT rises by one step for each counted row.
+
+======  ========  ============================================================
+Cycle   Phase     Action
+======  ========  ============================================================
+0       reset     Reset switch closed while CLK is high and open from the
+                  falling edge. Both CDACs track OUT with their top plates at
+                  VCMP.
+1       compute   CDAC N samples at the rising edge. IL falls in rows with
+                  X = 1 at the falling edge.
+2       sample    OUT settles. CDAC P samples at the rising edge that ends the
+                  cycle.
+3 to 7  decide    The CDAC settles while CLK is high and the comparator
+                  evaluates while CLK is low. Each decision is taken at the
+                  rising edge. IL returns to VREF at the edge that starts
+                  cycle 4.
+======  ========  ============================================================
+
+CODE is registered and DONE raised at the rising edge that ends cycle 7. A
+new START may follow at once. Weight reads and writes wait until no
+operation runs. An access takes two cycles, and its word-line, write and
+sense pulses end half a cycle before the address, the write data or the
+precharge change.
+
+.. figure:: plots/operation.png
+
+   OUT with the reset, sampling and input-line signals over one operation at
+   level 16, tt_1p20V_27C (transistors, extracted array).
+
+7 Power-down and wake-up
+------------------------
+
+While PD is high the bias, the OTA and the comparator are off, a PMOS header
+removes the logic's supply, and always-on gates hold every word line low,
+every input line at VREF and the comparator clock off. The weights are kept
+in the bit cells. PD and RST_N clear the control at once, and their release
+is synchronised to CLK. READY rises eight CLK edges after PD falls, because
+the release passes the column's wake synchroniser and then the control's
+own, and six edges after RST_N rises while PD is low. The first operation
+started when READY rises ends correct within the wake-up time of section 5.
+
+8 Trim
+------
+
+TRIM[3:0] switches a capacitive offset DAC on the comparator inputs between
+VREF and ground, so each code moves the switching points by a fixed share of
+an LSB at every corner. Code 8 is zero trim. TRIM is set once for each part,
+at the centre of the window of codes that decode level 8.
+
+The trim step was measured by the model bench (run B) as a shift of the
+level-8 switching point at trim code 12 against code 8. A higher code lowers
+the switching points.
+
+===============  ======================  ===================================
+Corner           Trim step (LSB a code)  Level-8 offset before trim (LSB)
+===============  ======================  ===================================
+tt_1p20V_27C     -0.139                  0.004
+ss_1p08V_m40C    -0.138                  0.063
+ff_1p32V_85C     -0.137                  0.000
+sf_1p08V_m40C    -0.138                  0.008
+fs_1p08V_85C     -0.141                  0.008
+===============  ======================  ===================================
+
+The sixteen codes reach about 1.1 LSB below and 1.0 LSB above the untrimmed
+switching points. The untrimmed offset of the OTA and comparator together,
+with the CDAC between them, lies within -0.38 and 0.24 of half that range at
+mean minus and plus 3 sigma over 30 mismatch samples at tt (run A).
+
+9 Loop gain
+-----------
+
+The loop of the charge amplifier runs both ways through the feedback and the
+compute capacitors, so its gain is measured by Tian's method: two AC runs at
+the OTA output, one with voltage and one with current injection. Middlebrook's
+combination of the same two runs, T = (TvTi - 1)/(Tv + Ti + 2), is printed
+beside it. The lowest margin is taken over all weights 0 and all weights 1 at
+levels 0, 8 and 16.
+
+.. figure:: plots/loopgain.png
+
+   Loop gain at the corner and case of the lowest phase margin (transistors,
+   extracted array), Tian and Middlebrook.
+
+10 Real-number model
+--------------------
+
+``model/revmac_column.sv`` is a real-number SystemVerilog model of the
+analog column with the ports of ``revmac_analog`` that the control drives and
+reads. OUT rests at VCM while the reset switch is closed. From the N sample it
+moves toward VCM + OFFSET, and when the input lines fall it moves toward
+VCM + OFFSET + n STEP for n counted rows. It slews at SLEW until its error is
+SLEW TAU and then settles with the time constant TAU. The comparator decides
+at the falling CLK edge whether (P sample - N sample)/(VREF/16) lies above the
+threshold of the trial code c, at half level c - 8.5 plus the measured error
+of that switching point and the trim. The bit cells are written and read
+through the word-line, write and sense pulses.
+
+The defaults are the plan's values. The model bench measures the parameters
+at its corner in block runs (the amplifier's step at levels 0 and 16 on the
+transfer deck's circuit, the threshold deck, and the trim bisection), runs
+the control around the model in Icarus over the 17 levels, and compares the
+model's OUT at the P sample with the transfer deck's. The parameters are
+given below (run B). The model decodes every level at every corner.
+
+===============  =========  =========  ======  ===============  ===========
+Corner           STEP (mV)  VCM (V)    TAU     SLEW (V/ns)      Model error
+===============  =========  =========  ======  ===============  ===========
+tt_1p20V_27C     34.33      0.2640     16 ns   0.0120           0.002 step
+ss_1p08V_m40C    34.34      0.2655     27 ns   0.0067           0.021 step
+ff_1p32V_85C     34.28      0.2634     13 ns   0.0200           0.008 step
+sf_1p08V_m40C    34.30      0.2650     21 ns   0.0083           0.005 step
+fs_1p08V_85C     34.24      0.2603     17 ns   0.0146           0.011 step
+===============  =========  =========  ======  ===============  ===========
+
+The control's self-checking bench runs around the model with its default
+parameters. It covers the 17 levels under several weight patterns, 10,000
+conversions of seeded random inputs and weights, a weight access asked
+during an operation, equal results back to back, PD and RST_N in mid-operation
+with CLK stopped, START held high, back-to-back writes of alternating data,
+and a write and a read of every row.
+
+.. figure:: plots/transfer.png
+
+   OUT at the P sample over the 17 levels, transistors and model, with the
+   model's error in level steps.
+
+11 Layout
+---------
+
+The array ``revmac_array`` holds the 16 bit cells in a row beside a core of
+4 x 8 capacitor units: the 16 compute units and the 16 feedback units placed
+common-centroid, inside a ring of 28 dummies. The line runs on TopMetal1 over
+a grounded Metal5 plane, shielded from the input lines. The array covers
+19355 um2 (revmac_array.area_um2). It passes the kit's DRC and LVS in
+``signoff run signoff/revmac_array.toml``, and every bench that holds the
+array simulates its capacitance extraction. The other blocks are not drawn.
+
+.. figure:: plots/array.png
+
+   The drawn array (``make layout``).
+
+12 Open items
+-------------
+
+Rows that are not met stand in ``signoff/pending`` with their best figure and
+reason. CI prints that list at the end of every run.
+
+The plots in ``doc/plots`` are generated by ``tools/plots.py`` from the
+folders of a sign-off run (``make plots``). The committed ones were made from
+the folders of the model and loop-gain runs of run B at the five corners,
+and from the array built by ``make layout``.

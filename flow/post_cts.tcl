@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# post_cts.tcl -- timing repair against the built clock tree
+# ----------------------------------------------------------------------------
+# The port delays count from the tree's mean arrival, so the SDC is read again
+# once the tree exists and only then is timing repaired.
+set ::clock_tree_built 1
+source $::env(REVMAC_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
