@@ -93,17 +93,15 @@ the RTL. Typical is the value at tt_1p20V_27C, and the least and greatest
 values are over the corners named. Runs are without mismatch unless a
 sample count is given.
 
-The runs are named by letter:
-
-- A: ``bash .ci/run`` on a clean clone of commit c51bd68, 2026-12-26. The
-  circuits, benches and layout of the rows it gives are unchanged since.
-- B: ``signoff sim signoff/revmac.toml BENCH --corner CORNER --samples 0``
-  on the working tree of the change that added this datasheet,
-  2026-12-26, one bench at one corner.
+Every figure comes from one run: ``bash .ci/run`` on a clean clone of
+commit 1ca3e77, 2026-12-26, which took 60 minutes of wall time on 8 cores
+and ended in SIGNOFF OPEN for ``signoff/revmac.toml`` and SIGNOFF PASS for
+``signoff/revmac_array.toml``. ``make sim BENCH=name CORNER=corner`` repeats
+one figure.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 11 10 10 10 14 10 5
+   :widths: 30 12 11 11 11 15 10
 
    * - Figure
      - Limit
@@ -112,7 +110,6 @@ The runs are named by letter:
      - Greatest
      - View
      - Corners
-     - Run
    * - Levels of 0 to 16 decoded wrongly after trim (column)
      - 0
      - 0
@@ -120,15 +117,13 @@ The runs are named by letter:
      - 0
      - schematic, extracted array
      - all five
-     - A
-   * - Levels decoded wrongly in 20 trimmed mismatch samples (column, stretch)
+   * - Levels decoded wrongly in 20 trimmed mismatch samples (column, stretch row)
      - 0
      - 0 in 17 samples
      - 
      - 11 (sample 4), missed; 2 and 1 at samples 15 and 20
      - schematic, extracted array
      - ss
-     - A
    * - Charge-amplifier INL against the endpoint line (transfer)
      - 0.1 step at tt, 0.25 step
      - 0.0019 step (tt)
@@ -136,15 +131,13 @@ The runs are named by letter:
      - 0.0127 step (ss)
      - schematic, extracted array
      - all five
-     - A, B
    * - Full-scale output step (transfer)
      - 0.5 V or more at ss
      - 0.548 V (ss)
-     - 0.549 V
+     - 
      - 
      - schematic, extracted array
-     - ss, tt
-     - A, B
+     - ss
    * - Tian phase margin, compute phase (loopgain)
      - 55 deg or more
      - 75.1 deg (sf)
@@ -152,7 +145,6 @@ The runs are named by letter:
      - 77.6 deg (fs)
      - schematic, extracted array
      - all five
-     - A, B
    * - Power-down release to the first correct code (wake)
      - 3 us at ss
      - 
@@ -160,15 +152,13 @@ The runs are named by letter:
      - 2.13 us (ss)
      - schematic, extracted array
      - ss
-     - A
-   * - Wake-up (wake, stretch)
+   * - Wake-up (wake, stretch row)
      - 1.5 us
      - 
      - 
      - 2.13 us (ss), missed
      - schematic, extracted array
      - ss
-     - A
    * - Bias within 5 percent after PD release or a supply ramp (startup)
      - 1 us
      - 0.240 us (ff)
@@ -176,7 +166,6 @@ The runs are named by letter:
      - 0.288 us (ss)
      - schematic
      - all five
-     - A, B
    * - Power-down current, clock stopped, weights held (leakage)
      - 1 uA at ff
      - 
@@ -184,7 +173,6 @@ The runs are named by letter:
      - 0.631 uA (ff)
      - schematic, extracted array
      - ff
-     - A
    * - Weight bits read back wrongly after writes, reads and power-down (standby)
      - 0
      - 0
@@ -192,7 +180,6 @@ The runs are named by letter:
      - 0
      - schematic, extracted array
      - all five
-     - A
    * - Active power at one operation a microsecond (power)
      - 50 uW at tt
      - 
@@ -200,7 +187,6 @@ The runs are named by letter:
      - 
      - schematic, extracted array, logic as kit cells
      - tt
-     - A
    * - Untrimmed offset of OTA and comparator over half the trim range, mean minus and plus 3 sigma (offset, 30 samples)
      - within -0.75 and 0.75
      - -0.380
@@ -208,7 +194,6 @@ The runs are named by letter:
      - 0.239
      - schematic
      - tt
-     - A
    * - Model against the transistor transfer, worst level (model)
      - 0.2 step
      - 0.002 step (tt)
@@ -216,7 +201,6 @@ The runs are named by letter:
      - 0.021 step (ss)
      - model and schematic, extracted array
      - all five
-     - B
    * - Failed checks of the SAR control's bench (logic)
      - 0
      - 
@@ -224,7 +208,6 @@ The runs are named by letter:
      - 
      - RTL and model
      - none
-     - B
    * - Conversions checked by the SAR control's bench (logic)
      - 10000 or more
      - 
@@ -232,7 +215,6 @@ The runs are named by letter:
      - 
      - RTL and model
      - none
-     - B
    * - Unknown outputs after reset (reset, Icarus)
      - 0
      - 
@@ -240,7 +222,6 @@ The runs are named by letter:
      - 
      - RTL
      - none
-     - A
    * - Violations of the routed control (flow)
      - 0
      - 
@@ -248,7 +229,6 @@ The runs are named by letter:
      - 
      - OpenROAD flow
      - none
-     - B
    * - Worst slack, 5 percent derate, slow and fast Liberty corners (flow)
      - 0 ns or more
      - 0.104 ns (fast)
@@ -256,7 +236,6 @@ The runs are named by letter:
      - 0.307 ns (slow)
      - OpenROAD flow
      - none
-     - B
    * - Worst switching point of the CDAC and comparator after the level-8 offset (model, own row)
      - 0.13 LSB
      - 0.027 LSB (ff, fs)
@@ -264,7 +243,6 @@ The runs are named by letter:
      - 0.106 LSB (ss)
      - schematic
      - all five
-     - B
    * - Lowest LINE at level 16 (transfer, own row)
      - 0.05 V or more
      - 0.118 V (fs)
@@ -272,7 +250,6 @@ The runs are named by letter:
      - 0.167 V (sf)
      - schematic, extracted array
      - all five
-     - A, B
    * - Highest OUT at level 16 (transfer, own row)
      - 0.95 V
      - 0.836 V (ss)
@@ -280,7 +257,6 @@ The runs are named by letter:
      - 0.873 V (ff)
      - schematic, extracted array
      - all five
-     - A, B
    * - Lowest OUT at level 16 (transfer, own row)
      - 0.05 V or more
      - 0.218 V (fs)
@@ -288,7 +264,6 @@ The runs are named by letter:
      - 0.236 V (ss)
      - schematic, extracted array
      - all five
-     - A, B
    * - OUT error from fifteen floating W = 0 plates (floating, own row)
      - 0.05 LSB
      - 0.0555 LSB (ss)
@@ -296,7 +271,6 @@ The runs are named by letter:
      - 0.0873 LSB (ff), missed
      - schematic, extracted array
      - all five
-     - A, B
    * - Word lines raised or weights changed at wake-up, logic as kit cells (leakage, own row)
      - 0
      - 
@@ -304,7 +278,6 @@ The runs are named by letter:
      - 0 (ff)
      - schematic, extracted array
      - ff
-     - A
    * - Largest charge step of a row against Cf/16 (array_step, array row)
      - 0.02 step
      - 0.0019 step (ss)
@@ -312,7 +285,6 @@ The runs are named by letter:
      - 0.0022 step (tt)
      - extracted array
      - tt, ss, ff
-     - A
    * - Area of the drawn array (revmac_array.area_um2)
      - 
      - 
@@ -320,11 +292,9 @@ The runs are named by letter:
      - 
      - layout
      - 
-     - A
 
-The threshold error comes from the threshold deck, which now runs inside the
-model bench (run B); run A gave the same figures from it as a bench of its
-own. Noise is not given: ngspice has no
+The threshold error comes from the threshold deck, which runs inside the
+model bench. Noise is not given: ngspice has no
 periodic noise analysis and its devices are silent in transient, and no
 estimate from .noise was made.
 
@@ -382,7 +352,7 @@ VREF and ground, so each code moves the switching points by a fixed share of
 an LSB at every corner. Code 8 is zero trim. TRIM is set once for each part,
 at the centre of the window of codes that decode level 8.
 
-The trim step was measured by the model bench (run B) as a shift of the
+The trim step was measured by the model bench as a shift of the
 level-8 switching point at trim code 12 against code 8. A higher code lowers
 the switching points.
 
@@ -399,7 +369,7 @@ fs_1p08V_85C     -0.141                  0.008
 The sixteen codes reach about 1.1 LSB below and 1.0 LSB above the untrimmed
 switching points. The untrimmed offset of the OTA and comparator together,
 with the CDAC between them, lies within -0.38 and 0.24 of half that range at
-mean minus and plus 3 sigma over 30 mismatch samples at tt (run A).
+mean minus and plus 3 sigma over 30 mismatch samples at tt.
 
 9 Loop gain
 -----------
@@ -435,7 +405,7 @@ at its corner in block runs (the amplifier's step at levels 0 and 16 on the
 transfer deck's circuit, the threshold deck, and the trim bisection), runs
 the control around the model in Icarus over the 17 levels, and compares the
 model's OUT at the P sample with the transfer deck's. The parameters are
-given below (run B). The model decodes every level at every corner.
+given below. The model decodes every level at every corner.
 
 ===============  =========  =========  ======  ===============  ===========
 Corner           STEP (mV)  VCM (V)    TAU     SLEW (V/ns)      Model error
@@ -482,5 +452,4 @@ reason. CI prints that list at the end of every run.
 
 The plots in ``doc/plots`` are generated by ``tools/plots.py`` from the
 folders of a sign-off run (``make plots``). The committed ones were made from
-the folders of the model and loop-gain runs of run B at the five corners,
-and from the array built by ``make layout``.
+the folders and the built array of the CI run named in section 5.

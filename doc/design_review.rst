@@ -136,10 +136,11 @@ landing, with its sign-off run on a clean clone.
      - The column bench runs one ngspice at a time. Simulator settings were
        measured on level runs and kept only where codes and thresholds did
        not move (design notes, section 4). Every bench has a CPU budget
-       from its measured cost. Not closed: the CI run of commit c51bd68
-       took 79 minutes against the aim of 60, and the column bench is 411
-       of its 587 worker minutes.
-     - The CI run of commit c51bd68: wall time and the minutes of each
+       from its measured cost. The threshold deck runs inside the model
+       bench. The CI run of commit 1ca3e77 took 60 minutes, and the run of
+       commit c51bd68, on a slower day, 79; the specification's aim of 30
+       is not met.
+     - The CI run of commit 1ca3e77: wall time and the minutes of each
        bench in the design notes, section 4.2; open in the pending list.
    * - T2
      - The trim was searched on a deck of the CDAC and comparator alone,

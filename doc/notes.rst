@@ -536,52 +536,59 @@ row_step) and from ``make rules``, on the working tree of each step.
    that the bench's own time-out in ``signoff/revmac.toml`` governs.
 
 4.2 Budget of each bench
-   The CI run of commit c51bd68 on a clean clone (``bash .ci/run`` with an
-   empty HOME, 8 cores, 2026-12-26) took 79 minutes of wall time and ended
-   in SIGNOFF OPEN for ``signoff/revmac.toml`` and SIGNOFF PASS for
-   ``signoff/revmac_array.toml``. The table gives each bench's worker
-   minutes in that run, summed over its runs from the file times of each
-   run folder by ``tools/bench_minutes.py``, with eight workers on eight
-   cores. It is the budget of each bench, and each time-out in
-   ``signoff/revmac.toml`` stands at 1.6 times its longest run or more.
+   The CI run of commit 1ca3e77 on a clean clone (``bash .ci/run`` with an
+   empty HOME, 8 cores, 2026-12-26) took 3588 s of wall time, 53 minutes of
+   it in the bench runs of ``signoff/revmac.toml`` and 6 in its planted
+   faults, and ended in SIGNOFF OPEN for ``signoff/revmac.toml`` and
+   SIGNOFF PASS for ``signoff/revmac_array.toml``. The table gives each
+   bench's worker minutes in that run, summed over its runs from the file
+   times of each run folder by ``tools/bench_minutes.py``, with eight
+   workers on eight cores. With one ngspice process a worker, a run's span
+   is its CPU time. It is the budget of each bench, and each time-out in
+   ``signoff/revmac.toml`` stands at twice its longest run or more.
 
    ==========  =====  ========  =============
    Bench       Runs   Minutes   Longest run
    ==========  =====  ========  =============
-   column      25     410.7     27.5
-   thresholds  5      60.4      15.3
-   offset      30     37.2      1.4
-   power       1      33.2      33.2
-   standby     5      27.1      6.3
-   leakage     1      5.8       5.8
-   transfer    5      5.7       1.3
-   floating    5      3.2       0.8
-   loopgain    5      2.1       0.5
+   column      25     264.7     13.0
+   offset      30     35.7      1.4
+   model       5      33.4      6.8
+   power       1      21.1      21.1
+   standby     5      19.6      4.1
+   leakage     1      5.2       5.2
+   transfer    5      4.9       1.1
+   loopgain    5      2.4       0.7
+   flow        1      1.5       1.5
    wake        1      1.4       1.4
+   floating    5      1.4       0.3
    startup     5      0.3       0.1
-   all         89     587.2
+   logic       1      0.0       0.0
+   reset       1      0.0       0.0
+   all         91     391.7
    ==========  =====  ========  =============
 
-   The power run collapsed with the 5 ns step and passed on its rerun with
-   the 2 ns step (4.1), and four column decks ran on a fallback. The same
-   threshold deck took 12.0 and 17.4 s of CPU on an idle machine at two
-   times of the day, and eight copies side by side took 12.5 to 16.2 s
-   each, so the machine's speed varies by up to 1.45 times and parallel
-   load alone does not slow a run.
+   Four column decks ran on a fallback after a collapse, as in the run
+   before. The CI run of commit c51bd68, with the same column, offset,
+   standby and power decks, took 79 minutes and 587 worker minutes: its
+   column runs summed to 410.7 minutes with the longest at 27.5, and its
+   power run to 33.2 (with a collapse and a rerun). The machine's speed
+   varies by that much: the same threshold deck took 12.0 and 17.4 s of CPU
+   on an idle machine at two times of the day, and eight copies side by
+   side took 12.5 to 16.2 s each, so parallel load alone does not slow a
+   run. The threshold deck, which ran as a bench of its own and took 60
+   worker minutes in that run, now runs inside the model bench with its
+   options kept, at about 4.5 CPU minutes a corner.
 
    A column run is 27 conversions (eight trim codes, two edge codes, nine
    levels in run A and eight in run B) behind four preambles of 1.25 us.
-   At nominal speed a preamble takes 16 s of CPU, and a conversion 18 s at
-   level 0 and 30 s at level 8, so a run is 11.7 to 13.2 CPU minutes and
-   about 16 worker minutes in CI. The column's 25 runs, about 300 CPU
-   minutes, and the rest, about 130, give a floor of 54 minutes of wall
-   time on eight ideal cores at nominal speed, and about 72 at the speed
-   seen in CI. The aim of 60 minutes therefore needs the column's cost cut
-   by about a third. An adaptive trim search inside one deck, merged with
-   run A, would save one preamble and two or three conversions a sample,
-   11 to 17 percent, and was not built.
+   At the speed of the last run a preamble takes about 16 s of CPU, and a
+   conversion 18 s at level 0 and 30 s at level 8, so a run is 11 to 13
+   CPU minutes. The column's 25 runs are two thirds of the sign-off, and
+   its 20 mismatch samples at ss alone are half of it. An adaptive trim
+   search inside one deck, merged with run A, would save one preamble and
+   two or three conversions a sample, 11 to 17 percent, and was not built.
 
-   Four attempts were recorded, and no row, sample or corner was dropped.
+   Five attempts were recorded, and no row, sample or corner was dropped.
 
    ==========  ===============================================  ===========
    Commit      Change                                           CI wall time
@@ -594,10 +601,14 @@ row_step) and from ``make rules``, on the working tree of each step.
                fallback chain for every column deck
    363d769     power deck starts with the 2 ns step             not run to
                                                                 its end
+   1ca3e77     threshold deck inside the model bench, with the  60 min
+               model, logic and flow benches added
    ==========  ===============================================  ===========
 
-   The aim of 60 minutes of wall time is not met and stays open in
-   ``signoff/pending``.
+   The last run met 60 minutes with 12 s to spare, on a day when the
+   column's decks ran 1.55 times faster than in the run of c51bd68, so the
+   margin depends on the machine. The specification's aim of 30 minutes is
+   not met, and the sign-off time stays open in ``signoff/pending``.
 
 5 Model, logic and flow
 -----------------------
@@ -678,4 +689,6 @@ change that added the model, with ``signoff sim signoff/revmac.toml BENCH
    2 s, and the flow bench 73 s of user time in 83 s of wall time. The
    thresholds deck no longer runs as a bench of its own, so the model bench
    adds about 2 CPU minutes a corner to the sign-off, and its planted fault
-   runs it once more at tt.
+   runs it once more at tt. In the CI run of commit 1ca3e77 the model bench
+   took 33.4 worker minutes over the five corners, and the three planted
+   faults of ``signoff/revmac.toml`` 361 s of wall time side by side.

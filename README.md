@@ -34,28 +34,27 @@ an access is held one deep.
 
 ## 2 Results
 
-The datasheet (`doc/datasheet.rst`, section 5) gives every figure of the
+The document "Revmac datasheet", section 5, gives every figure of the
 specification and of the project's own rows, with its view (model,
 schematic with the extracted array, schematic, RTL or flow), its corners and
-the run that made it. The last CI run on record, `bash .ci/run` on a clean
-clone of commit c51bd68 (2026-12-26), took 79 minutes on 8 cores and ended
-in SIGNOFF OPEN for `signoff/revmac.toml` and SIGNOFF PASS for
-`signoff/revmac_array.toml`. The array covers 19355 um2
-(revmac_array.area_um2).
+the run that made it: `bash .ci/run` on a clean clone of commit 1ca3e77
+(2026-12-26), which took 60 minutes (3588 s) on 8 cores and ended in
+SIGNOFF OPEN for `signoff/revmac.toml`, with only the floating-plate row
+failing, and SIGNOFF PASS for `signoff/revmac_array.toml`. The array covers
+19355 um2 (revmac_array.area_um2).
 
-The model, the SAR control's bench and the flow were run here one bench at
-one corner. The model is within 0.021 step of the transistor transfer at
+In that run the model is within 0.021 step of the transistor transfer at
 the five corners, the control's bench checks 10,601 conversions with no
-failure, and the routed control has no violation and a worst slack of
-0.104 ns at the fast corner with the 5% derate.
+failure, the routed control has no violation and a worst slack of 0.104 ns
+at the fast corner with the 5% derate, and the three planted faults of
+`signoff/revmac.toml` and the layout fault of the array are caught.
 
-Rows that are not met, and the parts of the design that are not built yet,
-stand in `signoff/pending`, which CI prints. The stretch row of mismatch
-samples misses at three samples (design notes, section 2.13), the
-floating-plate row misses at every corner (section 1.14), the wake-up
-stretch row misses because READY waits eight CLK edges after the release,
-and the sign-off takes longer than its aim (section 4.2). The crossing runs,
-outside CI, are in the document "Revmac crossing runs".
+Rows that are not met stand in `signoff/pending`, which CI prints. The
+stretch row of mismatch samples misses at three samples (design notes,
+section 2.13), the floating-plate row misses at every corner (section 1.14),
+the wake-up stretch row misses because READY waits eight CLK edges after the
+release, and the sign-off takes twice its aim of 30 minutes (section 4.2).
+The crossing runs, outside CI, are in the document "Revmac crossing runs".
 
 ## 3 Use
 
