@@ -8,27 +8,45 @@ CORNER    ?= tt_1p20V_27C
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim logic layout rules tables test signoff check column sim clean
+.PHONY: all setup kit cosim logic layout rules tables test signoff check column sim clean
 
-all: setup cosim logic layout
+all: kit setup cosim logic layout
+
+# ---------------------------------------------------------------- kit and flow
+kit:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell" || { \
+	    echo "PDK_ROOT must name the folder that holds the IHP SG13G2 kit (ihp-sg13g2);" \
+	         "it is '$(PDK_ROOT)'" >&2; exit 1; }
+
+flow-home:
+	@test -f "$(FLOW_HOME)/Makefile" || { \
+	    echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts;" \
+	         "it is '$(FLOW_HOME)'" >&2; exit 1; }
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ---------------------------------------------------------------- logic in ngspice
-cosim: $(BUILD)/cosim/revmac_ctrl.vvp benches/cosim/revmac_ctrl_cosim.spice
+cosim: $(BUILD)/cosim/revmac_ctrl.vvp $(BUILD)/cosim/column_top.vvp \
+       benches/cosim/revmac_ctrl_cosim.spice benches/cosim/column_top_cosim.spice
 
 $(BUILD)/cosim/revmac_ctrl.vvp: rtl/revmac_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-benches/cosim/revmac_ctrl_cosim.spice: benches/cosim/make_cosim.py revmac/ports.py
+# the column bench's host and revmac_ctrl in one Icarus run
+$(BUILD)/cosim/column_top.vvp: rtl/revmac_ctrl.sv benches/cosim/column_host.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s column_top -o $@ $^
+
+benches/cosim/revmac_ctrl_cosim.spice benches/cosim/column_top_cosim.spice &: \
+        benches/cosim/make_cosim.py revmac/ports.py
 	$(PYTHON) $<
 
 # ---------------------------------------------------------------- logic as kit cells
 logic: $(BUILD)/logic/revmac_ctrl_cells.spice
 
-$(BUILD)/logic/stdcell.lib:
+$(BUILD)/logic/stdcell.lib: | kit
 	mkdir -p $(@D)
 	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
 
@@ -48,7 +66,7 @@ DEVICES     := $(BUILD)/layout/devices
 
 layout: $(BUILD)/layout/revmac_array.gds
 
-$(DEVICES)/cmim_unit.gds: layout/kit_devices.py
+$(DEVICES)/cmim_unit.gds: layout/kit_devices.py | kit
 	$(KLAYOUT_ENV) klayout -zz -rd out=$(DEVICES) -r $<
 
 $(BUILD)/layout/revmac_array.gds: layout/revmac_array.py $(DEVICES)/cmim_unit.gds
@@ -66,14 +84,16 @@ test: all rules
 	$(PYTHON) -m pytest -q
 
 # every configuration runs, and the target fails if any of them failed
-signoff: all
+signoff: all flow-home
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
+# signoff prints a bench's own lines when it ends, so the run's log is followed
 column: all
-	signoff sim signoff/revmac.toml column --corner $(CORNER) --samples 0
+	$(PYTHON) tools/follow.py $(BUILD)/column/spec/column/$(CORNER)/command.log \
+	    signoff sim signoff/revmac.toml column --corner $(CORNER) --samples 0 --out $(BUILD)/column
 
 sim: all
 	signoff sim signoff/revmac.toml $(BENCH) --corner $(CORNER) --samples 0
@@ -89,9 +109,9 @@ crossings: cosim logic
 	    --samples 0 -j 3 --out $(BUILD)/crossings
 
 # ---------------------------------------------------------------- flow
-.PHONY: flow
+.PHONY: flow flow-home
 
-flow:
+flow: flow-home
 	$(PYTHON) flow/run.py
 
 # ---------------------------------------------------------------- datasheet plots

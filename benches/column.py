@@ -3,21 +3,16 @@
 # column.py -- whole column, 17 popcount levels after trim
 # ----------------------------------------------------------------------------
 """Runs the whole column with the logic in d_cosim and checks that level n of
-the popcount decodes to code n + 8.
+the popcount decodes to code n + 8, in one deck.
 
-The trim is searched on the column itself. A first run converts level 8 at
-the even trim codes, a second at the odd codes beside the window that they
-show, and TRIM is set to the centre of the window of codes that decode it.
-Runs A and B then take the 17 levels at that trim. All four decks hold the
-same instances in the same order, so ngspice draws the same mismatch for
-each. Every deck prints the threshold shift of
-one input device of the comparator and of one CDAC switch, and the bench
-stops when the decks disagree.
-
-Run A holds weights with eight ones and takes levels 0 to 8 with inputs that
-also fall on W = 0 rows; run B holds all ones and takes levels 9 to 16 with
-some W = 1 rows left out. The weights are initial conditions; the standby
-bench writes and reads them through the periphery.
+A bench host in the same Icarus run as revmac_ctrl (benches/cosim/column_host.sv)
+searches the trim on level 8, bisecting both edges of the window of TRIM codes
+that decode it, and sets TRIM to its centre. It then takes levels 0 to 8 on
+weights with four zeros, with inputs that also fall on the W = 0 rows, writes
+those four rows to 1 through the periphery, and takes levels 9 to 16. In each
+group every level follows a distant one, so a code that depends on the
+operation before shows as a wrong code. The first weights are initial
+conditions; the standby bench writes and reads every row.
 """
 import os
 import pathlib
@@ -28,111 +23,139 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from revmac import column, spice  # noqa: E402
 from revmac.column import PERIOD_NS  # noqa: E402
 
-# READY rises 8 CLK edges after RST_N, about 1.06 us
-FIRST_START_NS = 1250.0
 OPERATION_NS = 8 * PERIOD_NS
-RUNS = {
-    "a": (0x5A3C, list(range(0, 9))),
-    "b": (0xFFFF, list(range(9, 17))),
-}
+# READY rises 8 CLK edges after PD falls, at 1000 ns, and the host starts at the next edge
+PREAMBLE_NS = 1125.0
+WRITE_NS = 2 * PERIOD_NS
 TRIM_CODES = 16
 TRIM_LEVEL = 8
-TRIM_WEIGHTS = RUNS["a"][0]
+# the host's search takes 7 or 8 trials on a window of about 7 codes, and at most 10
+TRIM_TRIALS = 10
 
-# The decks run at the whole-column settings of revmac.column (reltol 1e-3 with
-# KLU). Against reltol 1e-4 with Sparse these took 0.45 of the CPU time on run B
-# at ss_1p08V_m40C and 0.51 at ff_1p32V_85C, with the same codes and the
-# comparator inputs within 0.004 LSB. A deck whose step collapses is run again
-# with each of the fallbacks of column.DECK_VARIANTS in turn.
+ZERO_ROWS = (2, 5, 10, 13)
+FIRST_WEIGHTS = 0xFFFF & ~sum(1 << row for row in ZERO_ROWS)
+LOW_LEVELS = [0, 8, 1, 7, 2, 6, 3, 5, 4]
+HIGH_LEVELS = [16, 9, 15, 10, 14, 11, 13, 12]
+
+# Step kinds of the host's plan
+SEARCH, LEVEL, WRITE = 1, 2, 3
 
 # ---------------------------------------------------------------- mismatch probes
-# One device of the comparator's pair and one of the CDAC, read in every deck.
+# One device of the comparator's pair and one of the CDAC
 PROBES = {
     "probe_pair_dvt": "@n.xcol.xcmp.xmip.nsg13_lv_pmos[delvto]",
     "probe_cdac_dvt": "@n.xcol.xcdac.xmtp.nsg13_lv_nmos[delvto]",
 }
 PROBE = re.compile(r"^(probe_\w+) = (\S+)$", re.M)
+HOST = re.compile(r"^column_host: (.*)$", re.M)
+HOST_TRIM = re.compile(r"^trim (\d+) code (\d+)$")
+HOST_LEVEL = re.compile(r"^level (\d+) code (\d+)$")
+HOST_WINDOW = re.compile(r"^trim window (\d+) to (\d+), trim (\d+)$")
+HOST_WRITE = re.compile(r"^write row (\d+) to (\d+)$")
 
 
 def inputs_for(weights, level):
-    """An input word with popcount(X & W) = level, set on W = 0 rows too where it can."""
+    """An input word with popcount(X & W) = level, set on every W = 0 row too."""
     ones = [row for row in range(16) if (weights >> row) & 1]
     zeros = [row for row in range(16) if not (weights >> row) & 1]
     if level > len(ones):
         raise ValueError(f"level {level} needs more than {len(ones)} weights of 1")
     # take the counted rows from the far end so that W = 1 rows with X = 0 remain
     word = 0
-    for row in ones[len(ones) - level:]:
-        word |= 1 << row
-    for row in zeros[::2]:
+    for row in ones[len(ones) - level:] + zeros:
         word |= 1 << row
     return word
 
 
-def stimulus(weights, levels, trims):
-    """Back-to-back operations, one a level; trims holds one code an operation."""
-    stim = column.Stimulus.powered_up(trims[0])
-
-    # START rises mid-cycle, so each operation begins on a known CLK edge
-    stim.set("start", FIRST_START_NS - PERIOD_NS / 2, 1)
-    for index, level in enumerate(levels):
-        begin = FIRST_START_NS + index * OPERATION_NS
-        stim.set_word("x", 16, begin - PERIOD_NS / 2, inputs_for(weights, level))
-        # TRIM moves while the comparator is in reset after the last decision and
-        # both CDAC sides still track, so no decision sees the edge
-        if index:
-            stim.set_word("trim", 4, begin + PERIOD_NS / 4, trims[index])
-    stim.set("start", FIRST_START_NS + (len(levels) - 1) * OPERATION_NS + PERIOD_NS / 2, 0)
-    return stim
+def plan(search=True):
+    """The host's steps as (kind, level or data, word or row), and the levels in order."""
+    steps = []
+    if search:
+        steps.append((SEARCH, TRIM_LEVEL, inputs_for(FIRST_WEIGHTS, TRIM_LEVEL)))
+    steps += [(LEVEL, level, inputs_for(FIRST_WEIGHTS, level)) for level in LOW_LEVELS]
+    steps += [(WRITE, 1, row) for row in ZERO_ROWS]
+    steps += [(LEVEL, level, inputs_for(0xFFFF, level)) for level in HIGH_LEVELS]
+    return steps
 
 
-SAVES = ["v(done)"] + [f"v(code{bit})" for bit in range(5)]
+# the host's plan memory, filled to its end so that $readmemh reads every word
+PLAN_STEPS = 64
 
 
-def level_deck(title, weights, levels, trims, header, netlist, options=column.OPTIONS,
-               max_step_ns=5):
-    stop = FIRST_START_NS + len(levels) * OPERATION_NS + PERIOD_NS
+def plan_hex(steps):
+    if len(steps) >= PLAN_STEPS:
+        raise ValueError(f"{len(steps)} steps, the host holds {PLAN_STEPS - 1}")
+    lines = [f"{kind << 28 | value << 16 | word:08x}" for kind, value, word in steps]
+    return "\n".join(lines + ["00000000"] * (PLAN_STEPS - len(lines)) + [""])
+
+
+def stop_ns(steps, trials=TRIM_TRIALS):
+    """The transient's end if the host never raised finished: every trial and operation."""
+    operations = sum(trials if kind == SEARCH else 1 for kind, _, _ in steps if kind != WRITE)
+    writes = sum(1 for kind, _, _ in steps if kind == WRITE)
+    return PREAMBLE_NS + (operations + 2) * OPERATION_NS + writes * WRITE_NS
+
+
+SAVES = ["v(done)", "v(finished)"] + [f"v(code{bit})" for bit in range(5)]
+
+
+def host_deck(title, steps, header, netlist, options=column.OPTIONS, max_step_ns=5):
     probes = "\n".join(f"let {name} = {vector}\necho \"{name} = $&{name}\""
                        for name, vector in PROBES.items())
     control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"wrdata codes.txt {' '.join(SAVES)}\n{probes}")
-    return column.deck(title, header, netlist, stimulus(weights, levels, trims), stop,
-                       weights=weights, saves=SAVES, control=control, options=options,
+               f"wrdata codes.txt {' '.join(SAVES)}\n{probes}\nrusage all")
+    stimulus = column.Stimulus.powered_up(trim=TRIM_LEVEL)
+    return column.deck(title, header, netlist, stimulus, stop_ns(steps), weights=FIRST_WEIGHTS,
+                       logic="host", saves=SAVES, control=control, options=options,
                        max_step_ns=max_step_ns)
 
 
-def run_deck(name, make_deck, workdir, fallbacks):
-    """Runs a deck with each of column.DECK_VARIANTS in turn until its step no
-    longer collapses, and notes each deck that needed a fallback."""
-    def counted(**variant):
+def run_host(name, steps, header, netlist, workdir, vdd):
+    """Runs the plan in one deck, with the fallbacks of column.DECK_VARIANTS, and
+    returns the host's lines, the codes at DONE from the waveforms, the probes
+    and the fallback runs."""
+    folder = workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "plan.hex").write_text(plan_hex(steps))
+    fallbacks = []
+
+    def make_deck(**variant):
         if variant:
-            fallbacks.append(name)
-        return make_deck(**variant)
-    return spice.run_options(counted, workdir / name, name, column.DECK_VARIANTS)
+            fallbacks.append(variant)
+        return host_deck(f"whole column, {name}", steps, header, netlist, **variant)
+
+    log = spice.run_options(make_deck, folder, name, column.DECK_VARIANTS, progress=HOST)
+    lines = HOST.findall(log)
+    if "plan done" not in lines:
+        raise RuntimeError(f"{name}: the host did not finish its plan: {lines[-3:]}")
+    probes = {key: float(value) for key, value in PROBE.findall(log)}
+    if set(probes) != set(PROBES):
+        raise RuntimeError(f"{name}: mismatch probes missing, found {sorted(probes)}")
+    codes = [code for _, code in
+             column.codes_at_done(column.read_columns(folder / "codes.txt"), vdd)]
+    return lines, codes, probes, fallbacks
 
 
-def run_codes(name, make_deck, workdir, count, vdd, probes, fallbacks):
-    """Runs one deck, returns its codes, and checks its mismatch probes against the first deck's."""
-    log = run_deck(name, make_deck, workdir, fallbacks)
-    found = {key: float(value) for key, value in PROBE.findall(log)}
-    if set(found) != set(PROBES):
-        raise RuntimeError(f"{name}: mismatch probes missing, found {sorted(found)}")
-    if probes and found != probes:
-        raise RuntimeError(f"{name} drew another mismatch: {found} against {probes}")
-    probes.update(found)
-    codes = column.codes_at_done(column.read_columns(workdir / name / "codes.txt"), vdd)
-    if len(codes) != count:
-        raise RuntimeError(f"{name}: {len(codes)} results for {count} operations")
-    return [code for _, code in codes]
-
-
-def edge_codes(found, wanted):
-    """Odd trim codes to convert after the even ones: the two beside the longest
-    run of even codes that decode, or every odd code where none decodes."""
-    low, high = trim_window(found, wanted, required=False) or (None, None)
-    if low is None:
-        return list(range(1, TRIM_CODES, 2))
-    return [code for code in (low - 1, high + 1) if 0 <= code < TRIM_CODES]
+def read_host(lines, codes):
+    """The trials as (trim, code), the window and trim, and the levels as (level, code),
+    from the host's lines, each code checked against the waveforms' code at DONE."""
+    trials, levels, window = [], [], None
+    results = iter(codes)
+    for line in lines:
+        trial, level = HOST_TRIM.match(line), HOST_LEVEL.match(line)
+        if trial or level:
+            value, code = int((trial or level).group(1)), int((trial or level).group(2))
+            seen = next(results, None)
+            if seen != code:
+                raise RuntimeError(f"host read code {code} at '{line}', the waveforms {seen}")
+            (trials if trial else levels).append((value, code))
+        elif HOST_WINDOW.match(line):
+            window = tuple(int(value) for value in HOST_WINDOW.match(line).groups())
+        elif not (HOST_WRITE.match(line) or line == "plan done"):
+            raise RuntimeError(f"host: {line}")
+    if next(results, None) is not None:
+        raise RuntimeError(f"{len(codes)} results at DONE, more than the host read")
+    return trials, window, levels
 
 
 def trim_window(found, wanted, required=True):
@@ -156,53 +179,42 @@ def trim_window(found, wanted, required=True):
     return best
 
 
+def check_window(trials, window):
+    """The host's window and trim against its trials: both edges bounded by a
+    trial on each side, or by the end of the trim range."""
+    found = dict(trials)
+    low, high, trim = window
+    if trim_window(found, TRIM_LEVEL + 8) != (low, high) or trim != (low + high + 1) // 2:
+        raise RuntimeError(f"host window {window} does not follow its trials {trials}")
+    for edge, beyond in ((low, low - 1), (high, high + 1)):
+        if 0 <= beyond < TRIM_CODES and beyond not in found:
+            raise RuntimeError(f"trim edge {edge} of window {window} was not bisected")
+    return low, high, trim
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    probes = {}
-    fallbacks = []
 
-    # ---------------------------------------------------------------- trim window
-    # The even codes first, then the odd codes beside the window that they show:
-    # the same window as all sixteen codes, in ten conversions.
-    found = {}
-
-    def convert(name, trims):
-        def trim_deck(**variant):
-            return level_deck(f"whole column, level {TRIM_LEVEL} at trim codes {trims}",
-                              TRIM_WEIGHTS, [TRIM_LEVEL] * len(trims), trims, header, netlist,
-                              **variant)
-        codes = run_codes(name, trim_deck, workdir, len(trims), vdd, probes, fallbacks)
-        found.update(zip(trims, codes))
-
-    convert("trim", list(range(0, TRIM_CODES, 2)))
-    edges = edge_codes(found, TRIM_LEVEL + 8)
-    if edges:
-        convert("trim_edges", edges)
-    low, high = trim_window(found, TRIM_LEVEL + 8)
-    # a half-code centre is taken upwards
-    trim = (low + high + 1) // 2
-
-    # ---------------------------------------------------------------- levels
-    results = []
-    for name, (weights, levels) in RUNS.items():
-        def run_deck_text(name=name, weights=weights, levels=levels, **variant):
-            return level_deck(f"whole column, run {name}, weights {weights:04x}, trim {trim}",
-                              weights, levels, [trim] * len(levels), header, netlist, **variant)
-        codes = run_codes(f"run_{name}", run_deck_text, workdir, len(levels), vdd, probes,
-                          fallbacks)
-        results += list(zip(levels, codes))
+    lines, codes, probes, fallbacks = run_host("column", plan(), header, netlist, workdir, vdd)
+    trials, window, levels = read_host(lines, codes)
+    if window is None:
+        raise RuntimeError("the host gave no trim window")
+    low, high, trim = check_window(trials, window)
+    if sorted(level for level, _ in levels) != list(range(17)):
+        raise RuntimeError(f"levels converted: {[level for level, _ in levels]}")
 
     wrong = 0
-    for level, code in sorted(results):
+    for level, code in sorted(levels):
         print(f"code_level{level} = {code}")
         wrong += code != level + 8
-    for code, result in sorted(found.items()):
+    for code, result in trials:
         print(f"trim{code}_code = {result}")
     for name, value in probes.items():
         print(f"{name} = {value:.6e}")
+    print(f"trim_trials = {len(trials)}")
     print(f"trim_window_low = {low}")
     print(f"trim_window_high = {high}")
     print(f"trim_code = {trim}")

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# column_b.py -- run B of the column bench at zero trim
+# column_b.py -- the column bench's levels at zero trim
 # ----------------------------------------------------------------------------
-"""Levels 9 to 16 of the whole column with all weights 1, at TRIM = 8 (no trim
-search), built with the column bench's own deck writer. Prints the code of
-each level and wrong_levels."""
+"""The 17 levels of the column bench's plan, without its trim search, at
+TRIM = 8, in the column bench's own deck. Prints the code of each level and
+wrong_levels."""
 import importlib.util
 import os
 import pathlib
@@ -12,9 +12,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from revmac import column, spice  # noqa: E402
-
-ZERO_TRIM = 8
+from revmac import spice  # noqa: E402
 
 
 def column_bench():
@@ -31,17 +29,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = column_bench()
 
-    weights, levels = bench.RUNS["b"]
-    text = bench.level_deck(f"whole column, run b, weights {weights:04x}, trim {ZERO_TRIM}",
-                            weights, levels, [ZERO_TRIM] * len(levels), header, netlist)
-    spice.run(text, workdir / "run_b", "run_b")
-    codes = [code for _, code in
-             column.codes_at_done(column.read_columns(workdir / "run_b" / "codes.txt"), vdd)]
-    if len(codes) != len(levels):
-        raise RuntimeError(f"{len(codes)} results for {len(levels)} operations")
-
+    lines, codes, _, _ = bench.run_host("levels", bench.plan(search=False), header, netlist,
+                                        workdir, vdd)
+    _, _, levels = bench.read_host(lines, codes)
     wrong = 0
-    for level, code in zip(levels, codes):
+    for level, code in sorted(levels):
         print(f"code_level{level} = {code}")
         wrong += code != level + 8
     print(f"wrong_levels = {wrong}")

@@ -14,7 +14,7 @@ import re
 
 import numpy as np
 
-from revmac.ports import INPUTS, OUTPUTS, bits
+from revmac.ports import HOST_OUTPUTS, INPUTS, OUTPUTS, bits
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STDCELL_SPICE = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -127,15 +127,22 @@ DECK_VARIANTS = [{}, {"max_step_ns": 2},
                  {"options": "method=gear reltol=1e-4 klu", "max_step_ns": 2}]
 
 
+# pins that the column bench's host drives, through the same source resistors
+HOST_PINS = [name[len("host_"):] for name in bits(HOST_OUTPUTS) if name != "host_finished"]
+
+
 def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
          clock_gaps=(), saves=(), extra="", control="", options=None, max_step_ns=5):
-    """A whole-column deck. logic is "cosim" or "cells"; options default to
-    OPTIONS or CELL_OPTIONS by the logic."""
+    """A whole-column deck. logic is "cosim", "host" (the logic with the column
+    bench's host in d_cosim, which drives HOST_PINS and ends the transient when
+    it raises finished) or "cells"; options default to OPTIONS or CELL_OPTIONS
+    by the logic."""
     if options is None:
-        options = OPTIONS if logic == "cosim" else CELL_OPTIONS
+        options = CELL_OPTIONS if logic == "cells" else OPTIONS
     inputs = bits(INPUTS)
     outputs = bits(OUTPUTS)
     pins = [name for name in inputs if name not in ("clk", "rst_n", "dec", "sense")]
+    hosted = HOST_PINS if logic == "host" else []
 
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {ROOT / 'cells/revmac_analog.spice'}"]
@@ -143,6 +150,11 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
         lines += [f".include {ROOT / 'benches/cosim/revmac_ctrl_cosim.spice'}",
                   f'.model revmac_ctrl_logic d_cosim simulation="ivlng" '
                   f'sim_args=["{ROOT / "build/cosim/revmac_ctrl.vvp"}"] delay=10p']
+    elif logic == "host":
+        lines += [f".include {ROOT / 'benches/cosim/column_top_cosim.spice'}",
+                  f'.model column_top_logic d_cosim simulation="ivlng" '
+                  f'sim_args=["{ROOT / "build/cosim/column_top.vvp"}"] delay=10p',
+                  f".param host_edge={EDGE_NS}n"]
     else:
         # the logic may use any kit cell, so the kit's whole cell file is read too
         lines += [f".include {STDCELL_SPICE}",
@@ -156,7 +168,8 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
               f"vclk    clk_in  0    {clock_pwl(stop_ns, clock_gaps)}",
               f"rclk    clk_in  clk  {SOURCE_OHMS}"]
     for name in ["pd", "rst_n"] + [p for p in pins if p != "pd"] + [f"trim{i}" for i in range(4)]:
-        lines.append(f"v{name:<7s} {name}_in 0 pwl({stimulus.pwl(name)})")
+        if name not in hosted:
+            lines.append(f"v{name:<7s} {name}_in 0 pwl({stimulus.pwl(name)})")
         lines.append(f"r{name:<7s} {name}_in {name} {SOURCE_OHMS}")
 
     analog_pins = (["vdd", "0", "vref", "vddl", "clk", "pd"] + [f"trim{i}" for i in range(4)]
@@ -169,6 +182,9 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
     logic_pins = [("rstl" if name == "rst_n" else name) for name in inputs] + outputs
     if logic == "cosim":
         lines.append("xlogic " + " ".join(logic_pins) + " vdd 0 revmac_ctrl_cosim")
+    elif logic == "host":
+        host_pins = [f"{name}_in" for name in hosted] + ["finished"]
+        lines.append("xlogic " + " ".join(logic_pins + host_pins) + " vdd 0 column_top_cosim")
     else:
         lines.append("xlogic " + " ".join(logic_pins) + " vddl 0 revmac_ctrl_cells")
     lines += ["* the logic's output stage drives the column's isolation gates and drivers"]
@@ -183,6 +199,8 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
     lines += ["", extra, "", f".option {options}",
               ".control", "set num_threads=1",
               f"save {' '.join(saves)}" if saves else "",
+              # the host raises finished after its last result
+              "stop when v(finished) > 0.5" if logic == "host" else "",
               # the step between edges is capped at max_step_ns, not at tstep
               f"tran 1n {stop_ns}n 0 {max_step_ns}n uic",
               control, ".endc", ".end", ""]

@@ -18,3 +18,7 @@ def bits(ports, msb_first=False):
             order = range(width - 1, -1, -1) if msb_first else range(width)
             names += [f"{name}{index}" for index in order]
     return names
+
+# the column bench's host, in the order of column_top's ports after OUTPUTS
+HOST_OUTPUTS = [("host_start", 1), ("host_x", 16), ("host_trim", 4), ("host_waddr", 4),
+                ("host_wdata", 1), ("host_we", 1), ("host_re", 1), ("host_finished", 1)]

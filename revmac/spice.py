@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = PDK / "libs.tech/ngspice/osdi"
@@ -32,34 +33,61 @@ def prepare(deck_text, workdir, name):
     return deck
 
 
+# a transient that a "stop when" condition of the deck ended on purpose
+STOPPED = re.compile(r"^\d+ : condition met: stop\s+when ")
+
+
 def check(deck, returncode, log):
     (deck.parent / f"{deck.stem}.log").write_text(log)
     if returncode != 0:
         raise SpiceError(f"{deck}: ngspice exited {returncode}; see {deck.stem}.log")
-    for line in log.splitlines():
-        if FATAL.match(line.strip()):
-            raise SpiceError(f"{deck}: {line.strip()}")
+    stopped = False
+    for line in (line.strip() for line in log.splitlines()):
+        if STOPPED.match(line):
+            stopped = True
+        elif stopped and line == "tran simulation interrupted":
+            stopped = False
+        elif FATAL.match(line):
+            raise SpiceError(f"{deck}: {line}")
     return log
 
 
-def run(deck_text, workdir, name="run", timeout=3600):
-    """Writes NAME.sp in workdir, runs it, and returns the log text."""
+def run(deck_text, workdir, name="run", timeout=3600, progress=None):
+    """Writes NAME.sp in workdir, runs it, and returns the log text. Lines that
+    match the pattern progress are passed to stderr as they come."""
     deck = prepare(deck_text, workdir, name)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                            text=True, timeout=timeout)
-    return check(deck, result.returncode, result.stdout + result.stderr)
+    lines = []
+    killed = []
+    # line-buffered, so that the progress lines of Icarus inside d_cosim come as they are printed
+    command = ["stdbuf", "-oL", "ngspice", "-b", deck.name]
+    with subprocess.Popen(command, cwd=deck.parent, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as process:
+        timer = threading.Timer(timeout, lambda: killed.append(process.kill()))
+        timer.start()
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if progress is not None and progress.match(line):
+                    print(line.rstrip(), file=sys.stderr, flush=True)
+            returncode = process.wait()
+        finally:
+            timer.cancel()
+    if killed:
+        (deck.parent / f"{deck.stem}.log").write_text("".join(lines))
+        raise SpiceError(f"{deck}: no result within the time-out of {timeout} s")
+    return check(deck, returncode, "".join(lines))
 
 
 COLLAPSE = re.compile(r"timestep too small", re.I)
 
 
-def run_options(make_deck, workdir, name, variants):
+def run_options(make_deck, workdir, name, variants, progress=None):
     """Runs make_deck(**variant) for each of variants in turn until the step no
     longer collapses ("timestep too small"), and returns the log text. Any other
     failure, or a collapse in the last variant, raises SpiceError."""
     for index, variant in enumerate(variants):
         try:
-            return run(make_deck(**variant), workdir, name)
+            return run(make_deck(**variant), workdir, name, progress=progress)
         except SpiceError:
             log = pathlib.Path(workdir) / f"{name}.log"
             last = index == len(variants) - 1

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_spice_fallback.py -- rerun of a deck whose time step collapsed
 # ----------------------------------------------------------------------------
+import re
+
 import pytest
 
 from revmac import spice
@@ -10,7 +12,7 @@ def fake_run(outcomes, tmp_path):
     """A stand-in for spice.run that writes each outcome's log in turn."""
     calls = []
 
-    def run(text, workdir, name):
+    def run(text, workdir, name, progress=None):
         calls.append(text)
         log = outcomes[len(calls) - 1]
         (tmp_path / f"{name}.log").write_text(log)
@@ -48,3 +50,28 @@ def test_collapse_in_last_variant_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError):
         spice.run_options(deck, tmp_path, "power", [{}, {"max_step_ns": 2}])
     assert len(calls) == 2
+
+
+def test_progress_lines_pass_as_they_come(tmp_path, capsys):
+    text = ("progress\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho column_host: trim 8 code 16\n"
+            "echo other\n.endc\n.end\n")
+    log = spice.run(text, tmp_path, "echo", progress=re.compile(r"^column_host: "))
+    assert "other" in log
+    assert capsys.readouterr().err == "column_host: trim 8 code 16\n"
+
+
+def test_run_past_its_time_out_fails(tmp_path):
+    text = "endless\nr1 a 0 1k\nv1 a 0 1\n.control\nlet n = 0\nwhile n < 1\nend\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="time-out"):
+        spice.run(text, tmp_path, "endless", timeout=2)
+
+
+def test_stop_condition_ends_a_transient(tmp_path):
+    """A transient ended by the deck's own stop condition passes; one interrupted
+    without it fails."""
+    text = ("stop\nv1 a 0 pwl(0 0 10n 1)\nr1 a 0 1k\n.control\nstop when v(a) > 0.5\n"
+            "tran 0.1n 20n\necho done\n.endc\n.end\n")
+    assert "done" in spice.run(text, tmp_path, "stop")
+    log = "Circuit: stop\ntran simulation interrupted\n"
+    with pytest.raises(spice.SpiceError, match="interrupted"):
+        spice.check(tmp_path / "stop.sp", 0, log)
