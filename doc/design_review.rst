@@ -11,7 +11,8 @@ severity, the fix and the run or test that shows it. A run named here is a
 bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
 
 Cases T1 to T8 come from a reading of the whole column after its first
-landing, with its sign-off run on a clean clone.
+landing, with its sign-off run on a clean clone, and cases U1 to U6 from a
+reading of the column as it stood at commit bf4bf13.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +213,47 @@ landing, with its sign-off run on a clean clone.
        development decks were removed.
      - ``model`` at every corner, rows ``model``, ``model_typical`` and
        ``threshold_error``.
+   * - U1
+     - W = 0 plates float by the plan, so IL coupling and gate leakage move
+       them (0.087 LSB at ff_1p32V_85C against 0.05).
+     - high
+     - Not closed yet. The plan now holds a W = 0 plate at VREF through the
+       cell's second compute transistor.
+     - ``floating`` at every corner, row ``floating_plates``, open in the
+       pending list.
+   * - U2
+     - The settling window does not hold over mismatch at ss, because the
+       IL ramps copy the bias unit in weak inversion.
+     - high
+     - Not closed yet (design notes, section 2.13).
+     - Stretch row ``decode_mismatch``, open in the pending list.
+   * - U3
+     - The whole-column runs stepped through the levels in rising order, so
+       a code that depends on the operation before could not show.
+     - high
+     - The column bench takes levels 0, 8, 1, 7, 2, 6, 3, 5, 4 and then
+       16, 9, 15, 10, 14, 11, 13, 12, each after a distant one, in one deck
+       behind its trim search (design notes, section 4.3).
+     - ``column`` at every corner and the 20 samples of ``decode_mismatch``.
+   * - U4
+     - READY comes eight CLK edges after the release, so wake-up cannot
+       reach 1.5 us.
+     - medium
+     - Not closed yet.
+     - Stretch row ``wake_stretch``, open in the pending list.
+   * - U5
+     - Noise is not stated.
+     - medium
+     - Not closed yet.
+     - None yet.
+   * - U6
+     - The sign-off took 119.7 minutes on a slow day, 20 s inside CI's
+       limit.
+     - high
+     - One deck a column run, the threshold and offset decks cut to fewer
+       transients, shorter preambles in the power and standby benches, and
+       the settings that were measured and not kept recorded (design notes,
+       sections 4.3 and 4.4).
+     - The CI run named in the design notes, section 4.2, with the worker
+       minutes of each bench; open in the pending list while above 30
+       minutes.

@@ -610,6 +610,119 @@ row_step) and from ``make rules``, on the working tree of each step.
    margin depends on the machine. The specification's aim of 30 minutes is
    not met, and the sign-off time stays open in ``signoff/pending``.
 
+4.3 One deck a column run
+   The column bench now runs one deck a corner or sample. A bench host
+   (``benches/cosim/column_host.sv``) runs in the same Icarus simulation as
+   revmac_ctrl, because d_cosim holds one Icarus run a deck, and drives
+   START, X, TRIM and the weight-write pins through the deck's bridges and
+   100 ohm source resistors. It waits for READY, then bisects both edges of
+   the window of TRIM codes that decode level 8 and sets TRIM to the
+   centre of that window, taking a half-code centre upwards. It then takes
+   levels 0, 8, 1, 7, 2, 6, 3, 5, 4 on weights with rows 2, 5, 10 and 13 at
+   0 and X on those rows too, writes the four rows to 1 through the
+   periphery, and takes levels 16, 9, 15, 10, 14, 11, 13, 12. The search
+   usually takes seven trials, against ten conversions in the two trim decks
+   before. A trial whose every result ends the search is followed at once
+   by the first level. The host raises a pin when its plan is done, and
+   ``stop when`` ends the transient there. Each result is printed as it
+   comes, and the bench checks every code the host read against the code
+   at DONE in the waveforms, and the window against the trials.
+
+   The first host took the code to fall as TRIM rises. On the column at tt
+   trim 8 read 16 and trim 4 read 15, the other way, and that run was
+   stopped there. The code rises with TRIM, as the trim table of the
+   datasheet gives, and the host now searches that way. The next run set
+   TRIM a quarter cycle after the edge that registers CODE, through a delay
+   in the host. ngspice then rejected a step that the Icarus run had
+   already passed, and the shim printed "time reversal" at 8.156 us, at the
+   delayed event after the last trial, which failed the run. Every host
+   event now falls on a CLK edge, and TRIM changes at the falling edge of
+   cycle 0.
+
+   ``signoff sim signoff/revmac.toml column --corner C --samples 0`` on the
+   working tree of this change (reltol 1e-3 with KLU, as before) decoded all
+   17 levels at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C. The windows
+   were 5 to 11 (trim 8) at tt and ff and 6 to 12 (trim 9) at ss. The
+   decks of commit bf4bf13, run beside them, gave 5 to 11 at tt and 5 to 12
+   at ss, also trim 9. The low edge at ss moved because trim code 5 sits on
+   a switching point: it read 16 as the first conversion of the old edge
+   deck and 15 after trim 6 in the new one.
+
+   One deck is 26.3 us of transient against 32 us in four decks (four
+   preambles of 1.25 us and 27 conversions), and took 128232 transient
+   iterations at ss and 128443 at tt against 150000 and 151689 for the four
+   decks of bf4bf13, 0.85 of them, in 0.86 of the CPU time (538 and 540
+   against 630 and 626 s, eight to twelve ngspice processes on eight
+   cores).
+
+4.4 Cost of a time point
+   The levers below were measured on the decks of runs A and B of the
+   column bench of commit bf4bf13 (extracted array, reltol 1e-3 with KLU,
+   trtol 1 as ngspice sets it beside XSPICE devices), written by the bench
+   at tt_1p20V_27C and run by hand with the ss_1p08V_m40C and ff_1p32V_85C
+   headers, one ngspice process a run with up to nine beside it. The short
+   deck is run B cut to its preamble and two conversions (3.375 us), which
+   took 14278, 13888 and 14170 transient iterations at tt, ss and ff, 3.6 a
+   time point, with half of the accepted points within 0.5 ns after a CLK
+   edge. The comparator inputs were read 20 ps before each decision. The
+   table gives the iterations against the unchanged deck at tt, ss and ff.
+
+   =============================  ================  =========================  ====
+   Lever                          Iterations        Result                     Kept
+   =============================  ================  =========================  ====
+   bench edges of 1 ns            1.12, 1.10, 1.13  codes unchanged            no
+   bench edges of 2 ns            1.16, stop, 1.17  "timestep too small" at    no
+                                                    ss
+   logic output edges of 150 ps   1.01              no gain                    no
+   vntol 1e-4 or 1e-5, abstol     0.97 to 1.02      no gain                    no
+   1e-11, itl4 30, maxord 3
+   chgtol 3e-14                   0.69, 0.74, 0.74  short deck at ff one code  no
+                                                    off
+   chgtol 1e-13                   0.54, 0.58, 0.55  short deck at tt and ss    no
+                                                    one code off
+   reltol 2e-3                    0.79, 0.76, 0.78  run A at ff level 2 read   no
+                                                    11; one deck at tt and ff
+                                                    all levels right, window
+                                                    edge 11 moved to 12 and
+                                                    TRIM from 8 to 9
+   xtrtol 2                       0.80, 0.77, 0.79  run A at ff level 2 read   no
+                                                    11; one deck at ff level
+                                                    7 read 16
+   reltol 2e-3 and xtrtol 2       0.62, 0.66, 0.67  one deck at tt four        no
+                                                    levels off, at ff four
+   trap and reltol 2e-3           0.66, 0.69, 0.65  run A at tt level 8 read   no
+                                                    15
+   trap                           0.77, 0.84, 0.78  runs A and B right at      see
+                                                    every corner, inputs       below
+                                                    within 0.25 mV
+   isolation gates removed        0.99, 0.98, 1.01  CPU 0.68 to 0.70, a bound  no
+                                                    only
+   =============================  ================  =========================  ====
+
+   In every run that read a code wrong, the comparator inputs before the
+   flipped decision were within 0.15 mV of the unchanged deck, with 6 to
+   10 mV of input. The latch nodes hold charges near 1e-16 C, far below
+   chgtol, so their truncation error is hardly checked, and with a looser
+   setting the step during regeneration grows to 1 or 2 ns against a time
+   constant of about 0.4 ns. Gear integration then holds the latch
+   balanced, and trapezoidal integration can reverse it. A setting must
+   therefore be judged on the codes of whole decks at every corner. The
+   smallest comparator input at a decision in runs A and B is 4.4 mV at ss.
+
+   With the 42 AND2 isolation gates replaced by wires, the iterations did
+   not change and the CPU time fell by 30 percent, so those gates are 30
+   percent of a column deck. A gate of fewer devices needs the opposite
+   polarity: a NOR2 of four devices gives the output low while asleep only
+   from an inverted signal, so every crossing output of revmac_ctrl would
+   have to be inverted through the RTL, the model, the benches and the
+   flow, for about 10 percent of a deck. It was not built.
+
+   A trim search that looks for the high edge seven codes above the low
+   edge first, since the window is about one LSB over the trim step wide,
+   was tried on the host's stand-in tests and not kept. After such a trial
+   only one result ends the search, so the host cannot take the first level
+   at once, and a confirmation trial takes back the trial that it saves.
+
 5 Model, logic and flow
 -----------------------
 
