@@ -14,15 +14,13 @@ the OUT samples of each level echoed after its own figures.
 """
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import make_transfer  # noqa: E402
-from revmac import model, spice  # noqa: E402
+from revmac import icarus, model, spice  # noqa: E402
 from revmac.column import latch_nodes  # noqa: E402
 
 LEVELS = model.LEVELS
@@ -35,7 +33,6 @@ TRIM_HALF = 7.5
 TRIM_WINDOW_LSB = 1.5
 TRIM_HALVINGS = 9
 RTL = ["rtl/revmac_ctrl.sv", "model/revmac_column.sv", "benches/logic/model_tb.sv"]
-VVP_NOTE = re.compile(r"^\S+: \$finish called at .*$")
 
 
 # ---------------------------------------------------------------- decks
@@ -154,24 +151,12 @@ def transfer_deck(header, netlist):
 
 # ---------------------------------------------------------------- model run
 def run_model(workdir, parameters, trim):
-    values = {name.upper(): repr(float(value)) for name, value in parameters.items()}
-    values["TRIM"] = str(int(trim))
-    binary = workdir / "model_tb.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)]
-    command += [f"-Pmodel_tb.{name}={value}" for name, value in values.items()]
-    command += [str(ROOT / path) for path in RTL]
-    subprocess.run(command, check=True, cwd=workdir)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+thresholds={workdir / 'thresholds.txt'}"],
-                            capture_output=True, text=True, timeout=300, cwd=workdir)
-    (workdir / "model_tb.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise model.ModelError(f"vvp exited {result.returncode}; see model_tb.log")
-    unexpected = [line for line in result.stdout.splitlines()
-                  if line.strip() and not model.MODEL_LINE.match(line.strip())
-                  and not VVP_NOTE.match(line.strip())]
-    if unexpected:
-        raise model.ModelError(f"model_tb printed {unexpected}")
-    return model.read_model_levels(result.stdout)
+    values = {f"model_tb.{name.upper()}": repr(float(value)) for name, value in parameters.items()}
+    values["model_tb.TRIM"] = str(int(trim))
+    stdout = icarus.simulate([ROOT / path for path in RTL], workdir, "model_tb", values,
+                             [f"+thresholds={workdir / 'thresholds.txt'}"])
+    icarus.split(stdout, model.MODEL_LINE, names=[str(level) for level in range(LEVELS)])
+    return model.read_model_levels(stdout)
 
 
 def main():

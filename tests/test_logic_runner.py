@@ -7,6 +7,8 @@ import subprocess
 
 import pytest
 
+from revmac import icarus
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic.py")
 bench = importlib.util.module_from_spec(SPEC)
@@ -40,7 +42,7 @@ def test_miss_lines_are_notes():
     "",
 ])
 def test_bad_output_fails(output):
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(icarus.IcarusError):
         bench.parse(output)
 
 
@@ -48,5 +50,5 @@ def test_time_out_fails(monkeypatch):
     def stalled(command, **options):
         raise subprocess.TimeoutExpired(command, options.get("timeout"))
 
-    monkeypatch.setattr(bench.subprocess, "run", stalled)
+    monkeypatch.setattr(icarus.subprocess, "run", stalled)
     assert bench.main() == 1
