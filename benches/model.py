@@ -2,14 +2,14 @@
 # ----------------------------------------------------------------------------
 # model.py -- column model from block runs against the transistor transfer
 # ----------------------------------------------------------------------------
-"""Measures the model's parameters at one corner in three block runs, runs
+"""Measures the model's parameters at one corner in two block runs, runs
 revmac_ctrl around model/revmac_column.sv in Icarus over the 17 levels, and
 prints the largest distance of the model's OUT at the P sample from the
 transistor transfer.
 
 The step run is the transfer deck's circuit with two operations, level 0 and
-level 16. The thresholds deck runs unchanged, and a short bisection at a
-second trim code beside it gives the trim step. The transfer deck runs with
+level 16. The thresholds deck gives the switching points and, from a last
+bisection at a second trim code, the trim step. The transfer deck runs with
 the OUT samples of each level echoed after its own figures.
 """
 import os
@@ -25,13 +25,10 @@ from revmac.column import latch_nodes  # noqa: E402
 
 LEVELS = model.LEVELS
 ROWS = 16
-# The second trim code of the trim step, and the bisection around half level 7.5
-# there. The window is three LSB wide, so a trim step up to 0.35 LSB a code stays
-# inside it, and nine halvings give 0.006 LSB.
+# The thresholds deck's second trim code, and the half-width of its full window
+# there. A trim step up to 0.35 LSB a code stays inside that window.
 TRIM_CODE = 12
-TRIM_HALF = 7.5
 TRIM_WINDOW_LSB = 1.5
-TRIM_HALVINGS = 9
 RTL = ["rtl/revmac_ctrl.sv", "model/revmac_column.sv", "benches/logic/model_tb.sv"]
 
 
@@ -85,42 +82,6 @@ def step_deck(header, netlist):
         "",
     ]
     return flat_latches(lines, netlist)
-
-
-def trim_deck(header, netlist):
-    """The thresholds deck's circuit, bisected at half level 7.5 and the second trim code."""
-    circuit, found, _ = (ROOT / "benches/thresholds.sp").read_text().partition(".control")
-    if not found:
-        raise model.ModelError("benches/thresholds.sp has no .control section")
-    code = int(TRIM_HALF + 8.5)
-    control = f"""
-.control
-set num_threads=1
-save v(dec) v(vdd)
-alterparam dcode = {code}
-alterparam tcode = {TRIM_CODE}
-let lo = {TRIM_HALF - TRIM_WINDOW_LSB}
-let hi = {TRIM_HALF + TRIM_WINDOW_LSB}
-let n = 0
-while n < {TRIM_HALVINGS}
-  let mid = (lo + hi)/2
-  alterparam level = $&mid
-  reset
-  tran 0.2n 162n
-  meas tran d find v(dec) at=161.5n
-  if d > mean(v(vdd))/2
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let n = n + 1
-end
-let error = (lo + hi)/2 - {TRIM_HALF}
-echo "trim_error_code{code} = $&error"
-.endc
-.end
-"""
-    return with_cells(circuit + control, header, netlist)
 
 
 def transfer_deck(header, netlist):
@@ -195,17 +156,19 @@ def main():
     text = with_cells((ROOT / "benches/thresholds.sp").read_text(), header, netlist)
     log = spice.run(text, workdir / "thresholds", "thresholds")
     figures = model.read_figures(log, model.threshold_names()
-                                 + ["level8_offset_lsb", "worst_error_lsb"], "thresholds")
+                                 + ["level8_offset_lsb", "worst_error_lsb", "trim_error_code16",
+                                    "unresolved_decisions"], "thresholds")
+    if figures["unresolved_decisions"] != 0:
+        raise model.ModelError(f"{figures['unresolved_decisions']:.0f} comparator decisions "
+                               "were still open when read")
     errors = model.thresholds(figures)
     (workdir / "thresholds.txt").write_text(
         "".join(f"{code} {error:.6f}\n" for code, error in errors.items()))
 
-    code = int(TRIM_HALF + 8.5)
-    log = spice.run(trim_deck(header, netlist), workdir / "trim", "trim")
-    shifted = model.read_figures(log, [f"trim_error_code{code}"], "trim")[f"trim_error_code{code}"]
+    shifted = figures["trim_error_code16"]
     if abs(shifted) > TRIM_WINDOW_LSB - 0.01:
         raise model.ModelError(f"the trim bisection ended at the edge of its window ({shifted:.3f} LSB)")
-    parameters["trim_step_lsb"] = model.trim_step(errors[code], shifted, TRIM_CODE)
+    parameters["trim_step_lsb"] = model.trim_step(errors[16], shifted, TRIM_CODE)
 
     # ------------------------------------------------------------ transistor transfer
     log = spice.run(transfer_deck(header, netlist), workdir / "transfer", "transfer")
