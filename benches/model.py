@@ -2,40 +2,34 @@
 # ----------------------------------------------------------------------------
 # model.py -- column model from block runs against the transistor transfer
 # ----------------------------------------------------------------------------
-"""Measures the model's parameters at one corner in three block runs, runs
+"""Measures the model's parameters at one corner in two block runs, runs
 revmac_ctrl around model/revmac_column.sv in Icarus over the 17 levels, and
 prints the largest distance of the model's OUT at the P sample from the
 transistor transfer.
 
 The step run is the transfer deck's circuit with two operations, level 0 and
-level 16. The thresholds deck runs unchanged, and a short bisection at a
-second trim code beside it gives the trim step. The transfer deck runs with
+level 16. The thresholds deck gives the switching points and, from a last
+bisection at a second trim code, the trim step. The transfer deck runs with
 the OUT samples of each level echoed after its own figures.
 """
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import make_transfer  # noqa: E402
-from revmac import model, spice  # noqa: E402
+from revmac import icarus, model, spice  # noqa: E402
 from revmac.column import latch_nodes  # noqa: E402
 
 LEVELS = model.LEVELS
 ROWS = 16
-# The second trim code of the trim step, and the bisection around half level 7.5
-# there. The window is three LSB wide, so a trim step up to 0.35 LSB a code stays
-# inside it, and nine halvings give 0.006 LSB.
+# The thresholds deck's second trim code, and the half-width of its full window
+# there. A trim step up to 0.35 LSB a code stays inside that window.
 TRIM_CODE = 12
-TRIM_HALF = 7.5
 TRIM_WINDOW_LSB = 1.5
-TRIM_HALVINGS = 9
 RTL = ["rtl/revmac_ctrl.sv", "model/revmac_column.sv", "benches/logic/model_tb.sv"]
-VVP_NOTE = re.compile(r"^\S+: \$finish called at .*$")
 
 
 # ---------------------------------------------------------------- decks
@@ -90,42 +84,6 @@ def step_deck(header, netlist):
     return flat_latches(lines, netlist)
 
 
-def trim_deck(header, netlist):
-    """The thresholds deck's circuit, bisected at half level 7.5 and the second trim code."""
-    circuit, found, _ = (ROOT / "benches/thresholds.sp").read_text().partition(".control")
-    if not found:
-        raise model.ModelError("benches/thresholds.sp has no .control section")
-    code = int(TRIM_HALF + 8.5)
-    control = f"""
-.control
-set num_threads=1
-save v(dec) v(vdd)
-alterparam dcode = {code}
-alterparam tcode = {TRIM_CODE}
-let lo = {TRIM_HALF - TRIM_WINDOW_LSB}
-let hi = {TRIM_HALF + TRIM_WINDOW_LSB}
-let n = 0
-while n < {TRIM_HALVINGS}
-  let mid = (lo + hi)/2
-  alterparam level = $&mid
-  reset
-  tran 0.2n 162n
-  meas tran d find v(dec) at=161.5n
-  if d > mean(v(vdd))/2
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let n = n + 1
-end
-let error = (lo + hi)/2 - {TRIM_HALF}
-echo "trim_error_code{code} = $&error"
-.endc
-.end
-"""
-    return with_cells(circuit + control, header, netlist)
-
-
 def transfer_deck(header, netlist):
     """The transfer deck with the N and P samples of every level echoed."""
     text = (ROOT / "benches/transfer.sp").read_text()
@@ -154,24 +112,12 @@ def transfer_deck(header, netlist):
 
 # ---------------------------------------------------------------- model run
 def run_model(workdir, parameters, trim):
-    values = {name.upper(): repr(float(value)) for name, value in parameters.items()}
-    values["TRIM"] = str(int(trim))
-    binary = workdir / "model_tb.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)]
-    command += [f"-Pmodel_tb.{name}={value}" for name, value in values.items()]
-    command += [str(ROOT / path) for path in RTL]
-    subprocess.run(command, check=True, cwd=workdir)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+thresholds={workdir / 'thresholds.txt'}"],
-                            capture_output=True, text=True, timeout=300, cwd=workdir)
-    (workdir / "model_tb.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise model.ModelError(f"vvp exited {result.returncode}; see model_tb.log")
-    unexpected = [line for line in result.stdout.splitlines()
-                  if line.strip() and not model.MODEL_LINE.match(line.strip())
-                  and not VVP_NOTE.match(line.strip())]
-    if unexpected:
-        raise model.ModelError(f"model_tb printed {unexpected}")
-    return model.read_model_levels(result.stdout)
+    values = {f"model_tb.{name.upper()}": repr(float(value)) for name, value in parameters.items()}
+    values["model_tb.TRIM"] = str(int(trim))
+    stdout = icarus.simulate([ROOT / path for path in RTL], workdir, "model_tb", values,
+                             [f"+thresholds={workdir / 'thresholds.txt'}"])
+    icarus.split(stdout, model.MODEL_LINE, names=[str(level) for level in range(LEVELS)])
+    return model.read_model_levels(stdout)
 
 
 def main():
@@ -210,17 +156,19 @@ def main():
     text = with_cells((ROOT / "benches/thresholds.sp").read_text(), header, netlist)
     log = spice.run(text, workdir / "thresholds", "thresholds")
     figures = model.read_figures(log, model.threshold_names()
-                                 + ["level8_offset_lsb", "worst_error_lsb"], "thresholds")
+                                 + ["level8_offset_lsb", "worst_error_lsb", "trim_error_code16",
+                                    "unresolved_decisions"], "thresholds")
+    if figures["unresolved_decisions"] != 0:
+        raise model.ModelError(f"{figures['unresolved_decisions']:.0f} comparator decisions "
+                               "were still open when read")
     errors = model.thresholds(figures)
     (workdir / "thresholds.txt").write_text(
         "".join(f"{code} {error:.6f}\n" for code, error in errors.items()))
 
-    code = int(TRIM_HALF + 8.5)
-    log = spice.run(trim_deck(header, netlist), workdir / "trim", "trim")
-    shifted = model.read_figures(log, [f"trim_error_code{code}"], "trim")[f"trim_error_code{code}"]
+    shifted = figures["trim_error_code16"]
     if abs(shifted) > TRIM_WINDOW_LSB - 0.01:
         raise model.ModelError(f"the trim bisection ended at the edge of its window ({shifted:.3f} LSB)")
-    parameters["trim_step_lsb"] = model.trim_step(errors[code], shifted, TRIM_CODE)
+    parameters["trim_step_lsb"] = model.trim_step(errors[16], shifted, TRIM_CODE)
 
     # ------------------------------------------------------------ transistor transfer
     log = spice.run(transfer_deck(header, netlist), workdir / "transfer", "transfer")
