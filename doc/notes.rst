@@ -692,9 +692,11 @@ row_step) and from ``make rules``, on the working tree of each step.
                                                     levels off, at ff four
    trap and reltol 2e-3           0.66, 0.69, 0.65  run A at tt level 8 read   no
                                                     15
-   trap                           0.77, 0.84, 0.78  runs A and B right at      see
-                                                    every corner, inputs       below
-                                                    within 0.25 mV
+   trap                           0.77, 0.84, 0.78  runs A and B right at      no
+                                                    every corner, inputs
+                                                    within 0.25 mV; one deck
+                                                    at tt window 4 to 12
+                                                    against 5 to 11
    isolation gates removed        0.99, 0.98, 1.01  CPU 0.68 to 0.70, a bound  no
                                                     only
    =============================  ================  =========================  ====
@@ -709,6 +711,18 @@ row_step) and from ``make rules``, on the working tree of each step.
    therefore be judged on the codes of whole decks at every corner. The
    smallest comparator input at a decision in runs A and B is 4.4 mV at ss.
 
+   Trapezoidal integration alone kept every code of runs A and B, and the
+   threshold deck moved by 0.014 LSB at most with it. On the one-deck
+   column (``signoff sim ... column`` with method=trap on a copy of this
+   change) all 17 levels decoded at tt, ss and ff and at samples 1 and 2
+   at ss, in 0.79 to 0.80 of the iterations (101976 against 128443 at tt).
+   The trim search, whose trials sit on the switching points, read
+   otherwise: at tt trim 4 read 16 and trim 12 read 16, so the window grew
+   from 5 to 11 to 4 to 12, nine codes where a step of 0.139 LSB allows seven or
+   eight, and at sample 1 it grew from 5 to 10 to 3 to 11, which moved TRIM
+   from 8 to 7. Trapezoidal integration resolves the latch wrongly at the
+   smallest inputs, so the column keeps gear at reltol 1e-3.
+
    With the 42 AND2 isolation gates replaced by wires, the iterations did
    not change and the CPU time fell by 30 percent, so those gates are 30
    percent of a column deck. A gate of fewer devices needs the opposite
@@ -722,6 +736,58 @@ row_step) and from ``make rules``, on the working tree of each step.
    was tried on the host's stand-in tests and not kept. After such a trial
    only one result ends the search, so the host cannot take the first level
    at once, and a confirmation trial takes back the trial that it saves.
+
+4.5 Cost of the model bench
+   The thresholds deck now starts each switching-point search four grid
+   steps either side of the point before it, in three halvings. A search
+   that ends on an edge is run again 16 grid steps either side and then
+   over the full window, so the resolution and the grid stay 1/128 LSB.
+   The trim point at code 12 is the deck's last search, and the separate
+   trim run of the model bench is gone. The decision is read 23 ns after
+   CLK falls instead of 39 ns, because at ss the latch had split about
+   11.5 ns after the edge at the switching points, and a decision still
+   open at the read fails the bench. Every operating point of the deck had
+   failed its plain Newton iterations on a floating DAC plate and ended in
+   gmin stepping, so it now starts there (noopiter), which left the
+   transient iterations at tt the same.
+
+   Each run was ``signoff sim signoff/revmac.toml model --corner C
+   --samples 0 -j 1`` under ``/usr/bin/time -v``, with ``rusage all``
+   after each transient, on commit bf4bf13 and on this change side by side,
+   with about twelve processes on eight cores. The table gives user CPU
+   seconds and the transient iterations summed over the bench's decks.
+
+   ==============  ===========  ===========  =================  =================
+   Corner          CPU before   CPU after    Iterations before  Iterations after
+   ==============  ===========  ===========  =================  =================
+   tt_1p20V_27C    404          206          390514             191649
+   ss_1p08V_m40C   420          253          398352             249649
+   ff_1p32V_85C    420          229          398488             196000
+   sf_1p08V_m40C   428          231          388073             191827
+   fs_1p08V_85C    429          220          400906             182427
+   ==============  ===========  ===========  =================  =================
+
+   The 128 short transients became 54 to 79 (79 at ss, where the point of
+   code 17 jumps from 0.027 to 0.098 LSB and its search is redone over the
+   full window). Every switching point, max_error_steps and
+   threshold_error_lsb printed the same at the five corners, and the trim
+   step moved by at most 0.0012 LSB a code (-0.1394 to -0.1406 at tt). The
+   planted fault of the model still gives max_error_steps 2.41 at tt, now
+   in 222 CPU seconds.
+
+   Three levers were not kept. A maximum step of 2 ns moved switching
+   points by up to 0.039 LSB at tt, and one of 0.5 ns also moved them. An N
+   sample 5 ns after the operating point caught the comparator's output
+   latch, which the operating point can leave halfway (0.52 V on both
+   sides at fs), as it flipped, and moved a point by 0.5 LSB. Ideal sources
+   in place of the kit buffers on the static code and trim lines cut 16
+   percent of the deck but moved points by one grid step at ss and fs.
+
+   The reset, logic and model benches now share one Icarus runner,
+   ``revmac/icarus.py``, which fails on a compile error, a time-out, a
+   missing or repeated figure and any line that is not a figure or an
+   allowed note. The reset test printed checks 40 and unknown_outputs 0,
+   and the logic bench failures 0 and conversions 10601, as before.
 
 5 Model, logic and flow
 -----------------------
