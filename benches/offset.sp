@@ -109,37 +109,76 @@ save v(dec) v(vdd) v(line) v(vcm) v(out) v(vref)
 let centre = 7.5
 
 * ---------------------------------------------------------------- bisection
-* untrimmed threshold within 1.5 LSB, then trim 15 within 1 LSB below it
-let lo = centre - 1.5
-let hi = centre + 1.5
+* Each search halves a window down to one cell of the grid that the full ranges
+* (6 to 9, then 1.6 to 0.4 below the untrimmed level) give after eight and seven
+* halvings. Every window splits on nodes of that bisection tree, so every probe
+* is one that the full search makes and the results are the same. The windows
+* hold the untrimmed level within 0.375 LSB of 7.5 and the trim step within
+* 0.132 to 0.143 LSB. A window edge that no probe has passed is probed last,
+* and the full range is searched when the level lies past it. Only a probed
+* edge makes the last transient, which d, outp and step_error_lsb are read
+* from, differ from that of the full search.
+let cell = 3/256
+let first = centre - 1.5
+let last = centre + 1.5
+let lo = centre - 32*cell
+let hi = centre + 32*cell
 let flips = vector(2)
-let steps = 8
 let k = 0
 while k < 2
-  let n = 0
-  while n < steps
-    let mid = (lo + hi)/2
-    alterparam level = $&mid
-    reset
-    tran 0.2n 252n
-    meas tran d find v(dec) at=251.5n
-    meas tran lineat find v(line) at=18n
-    meas tran vcmat find v(vcm) at=18n
-    meas tran vrefat find v(vref) at=18n
-    meas tran outn find v(out) at=34.9n
-    meas tran outp find v(out) at=149.9n
-    if d > mean(v(vdd))/2
-      let hi = mid
+  let below = lo le first
+  let above = hi ge last
+  let searching = 1
+  while searching
+    let side = 0
+    if hi - lo > 1.5*cell
+      let mid = (lo + hi)/2
     else
-      let lo = mid
+      if below eq 0
+        let side = -1
+        let mid = lo
+      else
+        if above eq 0
+          let side = 1
+          let mid = hi
+        else
+          let searching = 0
+        end
+      end
     end
-    let n = n + 1
+    if searching
+      alterparam level = $&mid
+      reset
+      * the latch has settled by 222 ns, 0.002 LSB from the level, so the run ends at 232 ns
+      tran 0.2n 232n
+      meas tran d find v(dec) at=231.5n
+      meas tran lineat find v(line) at=18n
+      meas tran vcmat find v(vcm) at=18n
+      meas tran vrefat find v(vref) at=18n
+      meas tran outn find v(out) at=34.9n
+      meas tran outp find v(out) at=149.9n
+      if d > mean(v(vdd))/2
+        let hi = mid
+        let above = 1
+      else
+        let lo = mid
+        let below = 1
+      end
+      if side * (d - mean(v(vdd))/2) lt 0
+        let lo = first
+        let hi = last
+        let below = 1
+        let above = 1
+      end
+    end
   end
   let flips[k] = (lo + hi)/2
   alterparam tcode = 15
-  let lo = flips[0] - 1.6
-  let hi = flips[0] - 0.4
-  let steps = 7
+  let cell = 1.2/128
+  let first = flips[0] - 1.6
+  let last = flips[0] - 0.4
+  let lo = first + 64*cell
+  let hi = first + 72*cell
   let k = k + 1
 end
 
