@@ -17,26 +17,24 @@ from revmac.column import PERIOD_NS  # noqa: E402
 
 PATTERN = 0x5555
 NEIGHBOUR_ROWS = 4
-FIRST_ACCESS_NS = 1250.0
 ACCESS_CYCLES = 2
 POWER_DOWN_NS = 1000.0
-WAKE_NS = 1125.0
-
-
-def edge(index):
-    """Time of the rising CLK edge that starts access slot number index."""
-    return FIRST_ACCESS_NS + index * ACCESS_CYCLES * PERIOD_NS
+# READY rises at the eighth CLK edge after PD falls, and the first access is
+# taken at the next edge: at 1125 ns after PD falls at 50 ns, and nine cycles
+# after PD falls on an edge at the wake.
+WAKE_NS = 9 * PERIOD_NS
+FIRST_ACCESS_NS = 9 * PERIOD_NS
 
 
 def plan():
     stim = column.Stimulus.powered_up()
 
     reads = []
-    cursor = 0
+    edge = FIRST_ACCESS_NS
 
     def access(kind, row, bit=0):
-        nonlocal cursor
-        setup = edge(cursor) - PERIOD_NS / 2
+        nonlocal edge
+        setup = edge - PERIOD_NS / 2
         stim.set_word("waddr", 4, setup, row)
         stim.set("we", setup, kind == "write")
         stim.set("re", setup, kind == "read")
@@ -44,11 +42,11 @@ def plan():
             stim.set("wdata", setup, bit)
         else:
             # RDATA is registered one edge after the access cycle
-            reads.append((edge(cursor) + 1.5 * PERIOD_NS, bit))
+            reads.append((edge + 1.5 * PERIOD_NS, bit))
         # WE and RE are requests of one cycle, taken once
         stim.set("we", setup + PERIOD_NS, 0)
         stim.set("re", setup + PERIOD_NS, 0)
-        cursor += 1
+        edge += ACCESS_CYCLES * PERIOD_NS
 
     def bit(word, row):
         return (word >> row) & 1
@@ -61,16 +59,16 @@ def plan():
     for row in range(16):
         access("write", row, bit(~PATTERN, row))
 
-    down = edge(cursor)
+    down = edge
     up = down + POWER_DOWN_NS
     stim.set("pd", down, 1)
     stim.set("pd", up, 0)
     gap = (down + PERIOD_NS / 2, up)
-    cursor += int((POWER_DOWN_NS + WAKE_NS) // (ACCESS_CYCLES * PERIOD_NS)) + 1
+    edge = up + WAKE_NS
 
     for row in range(16):
         access("read", row, bit(~PATTERN, row))
-    stop = edge(cursor) + PERIOD_NS
+    stop = edge + PERIOD_NS
     return stim, reads, stop, gap
 
 
@@ -83,10 +81,14 @@ def main():
     stim, reads, stop, gap = plan()
     saves = ["v(rdata)", "v(ready)"]
     control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata reads.txt {' '.join(saves)}"
+    # ngspice lowers trtol to 1 in a deck with an XSPICE device such as the
+    # d_cosim logic. The default of 7 is set again, which read every bit the same
+    # at tt, ss and ff in two thirds of the iterations.
+    trtol = ".control\nset xtrtol=7\n.endc"
     make_deck = functools.partial(
         column.deck, f"standby: write, read, power-down, wake, read; pattern {PATTERN:04x}",
         header, netlist, stim, stop, weights=~PATTERN & 0xFFFF,
-        clock_gaps=[gap], saves=saves, control=control)
+        clock_gaps=[gap], saves=saves, extra=trtol, control=control)
     spice.run_options(make_deck, workdir / "standby", "standby", column.DECK_VARIANTS)
     waves = column.read_columns(workdir / "standby" / "reads.txt")
 
