@@ -16,7 +16,8 @@ from revmac.column import PERIOD_NS  # noqa: E402
 
 WEIGHTS = 0x5A3C
 PATTERNS = [0xF0F3, 0x0FFF, 0x5A3C]
-FIRST_START_NS = 1250.0
+# READY rises at the 1000 ns CLK edge and START is taken at the next one
+FIRST_START_NS = 9 * PERIOD_NS
 OPERATION_NS = 8 * PERIOD_NS
 
 
@@ -42,7 +43,11 @@ def main():
         control=control)
     # The deck collapsed at tt with the 5 ns step in every run so far (design
     # notes 2.12), after about nine minutes, so it starts with the 2 ns step.
-    spice.run_options(make_deck, workdir / "power", "power", column.DECK_VARIANTS[1:])
+    # KLU gave the figures of Sparse at tt in less CPU time, and Sparse stays
+    # as the fallback.
+    variants = [{"options": "method=gear reltol=1e-4 klu", "max_step_ns": 2},
+                {"max_step_ns": 2}]
+    spice.run_options(make_deck, workdir / "power", "power", variants)
     waves = column.read_columns(workdir / "power" / "supply.txt")
 
     codes = column.codes_at_done(waves, vdd)
