@@ -43,10 +43,11 @@ def main():
         control=control)
     # The deck collapsed at tt with the 5 ns step in every run so far (design
     # notes 2.12), after about nine minutes, so it starts with the 2 ns step.
-    # KLU gave the figures of Sparse at tt in less CPU time, and Sparse stays
-    # as the fallback.
-    variants = [{"options": "method=gear reltol=1e-4 klu", "max_step_ns": 2},
-                {"max_step_ns": 2}]
+    # With START at 1125 ns the deck collapsed at VREF at 3.57 us with Sparse
+    # and the 2 ns step. KLU completed with the 2 ns and the 1 ns step and gave
+    # the codes and power of Sparse at 1250 ns in 0.73 of its CPU time.
+    klu = "method=gear reltol=1e-4 klu"
+    variants = [{"options": klu, "max_step_ns": 2}, {"options": klu, "max_step_ns": 1}]
     spice.run_options(make_deck, workdir / "power", "power", variants)
     waves = column.read_columns(workdir / "power" / "supply.txt")
 
