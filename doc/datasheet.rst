@@ -94,7 +94,7 @@ values are over the corners named. Runs are without mismatch unless a
 sample count is given.
 
 Every figure comes from one run: ``bash .ci/run`` on a clean clone of
-commit 1ca3e77, 2026-12-26, which took 60 minutes of wall time on 8 cores
+commit 9cb4d85, 2026-12-26, which took 44 minutes of wall time on 8 cores
 and ended in SIGNOFF OPEN for ``signoff/revmac.toml`` and SIGNOFF PASS for
 ``signoff/revmac_array.toml``. ``make sim BENCH=name CORNER=corner`` repeats
 one figure.
@@ -119,9 +119,9 @@ one figure.
      - all five
    * - Levels decoded wrongly in 20 trimmed mismatch samples (column, stretch row)
      - 0
-     - 0 in 17 samples
+     - 0 in 19 samples
      - 
-     - 11 (sample 4), missed; 2 and 1 at samples 15 and 20
+     - 9 (sample 4), missed
      - schematic, extracted array
      - ss
    * - Charge-amplifier INL against the endpoint line (transfer)
@@ -353,17 +353,17 @@ an LSB at every corner. Code 8 is zero trim. TRIM is set once for each part,
 at the centre of the window of codes that decode level 8.
 
 The trim step was measured by the model bench as a shift of the
-level-8 switching point at trim code 12 against code 8. A higher code lowers
-the switching points.
+level-8 switching point at trim code 12 against code 8, to 1/128 LSB. A
+higher code lowers the switching points.
 
 ===============  ======================  ===================================
 Corner           Trim step (LSB a code)  Level-8 offset before trim (LSB)
 ===============  ======================  ===================================
-tt_1p20V_27C     -0.139                  0.004
-ss_1p08V_m40C    -0.138                  0.063
-ff_1p32V_85C     -0.137                  0.000
-sf_1p08V_m40C    -0.138                  0.008
-fs_1p08V_85C     -0.141                  0.008
+tt_1p20V_27C     -0.141                  0.004
+ss_1p08V_m40C    -0.139                  0.063
+ff_1p32V_85C     -0.139                  0.000
+sf_1p08V_m40C    -0.139                  0.008
+fs_1p08V_85C     -0.143                  0.008
 ===============  ======================  ===================================
 
 The sixteen codes reach about 1.1 LSB below and 1.0 LSB above the untrimmed
@@ -402,7 +402,7 @@ through the word-line, write and sense pulses.
 
 The defaults are the plan's values. The model bench measures the parameters
 at its corner in block runs (the amplifier's step at levels 0 and 16 on the
-transfer deck's circuit, the threshold deck, and the trim bisection), runs
+transfer deck's circuit, and the threshold deck with its trim bisection), runs
 the control around the model in Icarus over the 17 levels, and compares the
 model's OUT at the P sample with the transfer deck's. The parameters are
 given below. The model decodes every level at every corner.

@@ -147,16 +147,15 @@ reading of the column as it stood at commit bf4bf13.
      - The trim was searched on a deck of the CDAC and comparator alone,
        whose mismatch draw is not the column's.
      - high
-     - The column bench converts level 8 at the even trim codes, then at
-       the odd codes beside the window that they show, in whole-column
-       decks of the same netlist as runs A and B, and sets TRIM to the
-       centre of the window of codes that decode it. Each deck prints the
-       threshold shift of one comparator input device and one CDAC switch,
-       and the bench stops if they differ between decks.
+     - The column bench searches the trim in the same whole-column deck as
+       its 17 levels: a bench host bisects both edges of the window of trim
+       codes that decode level 8 and sets TRIM to its centre. The deck
+       prints the threshold shift of one comparator input device and one
+       CDAC switch.
      - ``column``, and the stretch row ``decode_mismatch`` (20 samples at
-       ss_1p08V_m40C), which still misses at three samples: with mismatch
-       the IL ramps and the OTA settle too late for the P sample (design
-       notes, section 2.13).
+       ss_1p08V_m40C), which still misses at sample 4: with mismatch the IL
+       ramps and the OTA settle too late for the P sample (design notes,
+       section 2.13).
    * - T3
      - No figure showed how close each decision comes to its threshold.
      - medium

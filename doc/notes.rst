@@ -385,6 +385,18 @@ figure, run on the working tree of the change that they describe.
    a longer compute phase, which the plan's timing does not allow. The
    stretch row stays listed in signoff/pending with these causes.
 
+   In the CI run of commit 9cb4d85, with the one-deck column bench of 4.3,
+   samples 15 and 20 decoded all 17 levels and sample 4 read nine wrong
+   (level 0 one code high, levels 9 to 16 one code low), at trim 14 from a
+   window of 13 to 15. The settling was not mended. The trim search now
+   counts level 8 on the top eight W = 1 rows of weights with four zeros,
+   where it counted the eight ones of 5A3C before. At sample 15 the trial
+   at trim 14 read 16 where the old search read 17, so the window became 7
+   to 14 against 7 to 13 and TRIM 11 against 10, which offsets the
+   top-level lean that read levels 15 and 16 one code low. Sample 20 took
+   TRIM 11 from a window of 8 to 14. The old run's window of sample 20 was
+   not kept.
+
 3 Layout
 --------
 
@@ -536,59 +548,71 @@ row_step) and from ``make rules``, on the working tree of each step.
    that the bench's own time-out in ``signoff/revmac.toml`` governs.
 
 4.2 Budget of each bench
-   The CI run of commit 1ca3e77 on a clean clone (``bash .ci/run`` with an
-   empty HOME, 8 cores, 2026-12-26) took 3588 s of wall time, 53 minutes of
-   it in the bench runs of ``signoff/revmac.toml`` and 6 in its planted
-   faults, and ended in SIGNOFF OPEN for ``signoff/revmac.toml`` and
-   SIGNOFF PASS for ``signoff/revmac_array.toml``. The table gives each
-   bench's worker minutes in that run, summed over its runs from the file
-   times of each run folder by ``tools/bench_minutes.py``, with eight
-   workers on eight cores. With one ngspice process a worker, a run's span
-   is its CPU time. It is the budget of each bench, and each time-out in
-   ``signoff/revmac.toml`` stands at twice its longest run or more.
+   The CI run of commit 9cb4d85 on a clean clone (``bash .ci/run`` with an
+   empty HOME, CI set and a copy of the shared folder beside it, 8 cores,
+   2026-12-26) exited 0 after 2630 s of wall time, 2374 s of it in the
+   rows of ``signoff/revmac.toml`` and 203 s in its planted faults, and
+   ended in SIGNOFF OPEN for ``signoff/revmac.toml`` (only floating_plates
+   failing) and SIGNOFF PASS for ``signoff/revmac_array.toml``. The table
+   gives each bench's worker minutes in that run, summed over its runs
+   from the file times of each run folder by ``tools/bench_minutes.py``,
+   beside the run of commit 1ca3e77, whose benches were those of commit
+   bf4bf13, on an earlier and faster day. With one ngspice process a
+   worker, a run's span is its CPU time. Each time-out in
+   ``signoff/revmac.toml`` stands at twice the longest run or more.
 
-   ==========  =====  ========  =============
-   Bench       Runs   Minutes   Longest run
-   ==========  =====  ========  =============
-   column      25     264.7     13.0
-   offset      30     35.7      1.4
-   model       5      33.4      6.8
-   power       1      21.1      21.1
-   standby     5      19.6      4.1
-   leakage     1      5.2       5.2
-   transfer    5      4.9       1.1
-   loopgain    5      2.4       0.7
-   flow        1      1.5       1.5
-   wake        1      1.4       1.4
-   floating    5      1.4       0.3
-   startup     5      0.3       0.1
-   logic       1      0.0       0.0
-   reset       1      0.0       0.0
-   all         91     391.7
-   ==========  =====  ========  =============
+   ==========  =====  ==================  ==================  =============
+   Bench       Runs   Minutes, 1ca3e77    Minutes, 9cb4d85    Longest run
+   ==========  =====  ==================  ==================  =============
+   column      25     264.7               223.0               15.5
+   offset      30     35.7                20.9                0.8
+   model       5      33.4                18.7                4.7
+   power       1      21.1                15.6                15.6
+   standby     5      19.6                13.9                3.0
+   transfer    5      4.9                 5.3                 1.1
+   leakage     1      5.2                 5.0                 5.0
+   loopgain    5      2.4                 2.2                 0.6
+   wake        1      1.4                 1.4                 1.4
+   flow        1      1.5                 1.2                 1.2
+   floating    5      1.4                 1.2                 0.3
+   startup     5      0.3                 0.3                 0.1
+   logic       1      0.0                 0.0                 0.0
+   reset       1      0.0                 0.0                 0.0
+   all         91     391.7               308.6
+   ==========  =====  ==================  ==================  =============
 
-   Four column decks ran on a fallback after a collapse, as in the run
-   before. The CI run of commit c51bd68, with the same column, offset,
-   standby and power decks, took 79 minutes and 587 worker minutes: its
-   column runs summed to 410.7 minutes with the longest at 27.5, and its
-   power run to 33.2 (with a collapse and a rerun). The machine's speed
-   varies by that much: the same threshold deck took 12.0 and 17.4 s of CPU
-   on an idle machine at two times of the day, and eight copies side by
-   side took 12.5 to 16.2 s each, so parallel load alone does not slow a
-   run. The threshold deck, which ran as a bench of its own and took 60
-   worker minutes in that run, now runs inside the model bench with its
-   options kept, at about 4.5 CPU minutes a corner.
+   The longest column run is sample 10 at ss, whose deck collapsed at VREF
+   at 18.9 us and ran again with the 2 ns step. Two runs on two days do not
+   give a ratio, so the costs of this change were also measured side by
+   side on one machine, commit bf4bf13 from a clean checkout with ``rusage
+   all`` added and this change's working tree, with ``signoff sim`` and
+   eight to twelve ngspice processes on eight cores. The table gives user
+   CPU seconds and transient iterations.
 
-   A column run is 27 conversions (eight trim codes, two edge codes, nine
-   levels in run A and eight in run B) behind four preambles of 1.25 us.
-   At the speed of the last run a preamble takes about 16 s of CPU, and a
-   conversion 18 s at level 0 and 30 s at level 8, so a run is 11 to 13
-   CPU minutes. The column's 25 runs are two thirds of the sign-off, and
-   its 20 mismatch samples at ss alone are half of it. An adaptive trim
-   search inside one deck, merged with run A, would save one preamble and
-   two or three conversions a sample, 11 to 17 percent, and was not built.
+   ======================  ============  ============  =================  =================
+   Bench runs              CPU before    CPU after     Iterations before  Iterations after
+   ======================  ============  ============  =================  =================
+   column, tt              626           540           151689             128443
+   column, ss and samples  1891          1685          451575             385843
+   1 and 2 at ss
+   model, tt               404           206           390514             191649
+   offset, samples 1, 2    132           76            132520             76052
+   standby, tt             234           145           56949              36821
+   power, tt               1278          931           30652              30221
+   ======================  ============  ============  =================  =================
 
-   Five attempts were recorded, and no row, sample or corner was dropped.
+   Weighted by the worker minutes of bf4bf13's own run on the slow day
+   (column 516, offset 78, model 70, standby 34, power 33 and 30 for the
+   rest, 761 in all), the iteration ratios (the CPU ratio for power, whose
+   iterations are cheaper with KLU) give 594 minutes, 0.78 of that run, and
+   the two CI runs above give 0.79. The aim of half was not reached. The
+   column bench is 223 of the 309 minutes, one deck a run gave 0.85 of its
+   iterations, every simulator setting that cut them further turned a code
+   or a trim edge at some corner (4.4), and its 42 isolation gates, 30
+   percent of a deck, need the control's outputs inverted to be built
+   with fewer devices.
+
+   Six attempts were recorded, and no row, sample or corner was dropped.
 
    ==========  ===============================================  ===========
    Commit      Change                                           CI wall time
@@ -603,12 +627,18 @@ row_step) and from ``make rules``, on the working tree of each step.
                                                                 its end
    1ca3e77     threshold deck inside the model bench, with the  60 min
                model, logic and flow benches added
+   9cb4d85     one deck a column run, threshold and offset      44 min
+               decks with fewer transients, shorter preambles,
+               KLU in the power deck, xtrtol 7 in standby
    ==========  ===============================================  ===========
 
-   The last run met 60 minutes with 12 s to spare, on a day when the
-   column's decks ran 1.55 times faster than in the run of c51bd68, so the
-   margin depends on the machine. The specification's aim of 30 minutes is
-   not met, and the sign-off time stays open in ``signoff/pending``.
+   The run of 1ca3e77 met 60 minutes with 12 s to spare, on a day when
+   the column's decks ran 1.55 times faster than in the run of c51bd68,
+   and bf4bf13, with the same benches, took 119.7 minutes on a slower day.
+   At 0.78 of bf4bf13's cost this change would take about 93 minutes on
+   that day, inside CI's limit of 120 but not inside half of it. The
+   specification's aim of 30 minutes is not met, and the sign-off time
+   stays open in ``signoff/pending``.
 
 4.3 One deck a column run
    The column bench now runs one deck a corner or sample. A bench host
@@ -788,6 +818,46 @@ row_step) and from ``make rules``, on the working tree of each step.
    missing or repeated figure and any line that is not a figure or an
    allowed note. The reset test printed checks 40 and unknown_outputs 0,
    and the logic bench failures 0 and conversions 10601, as before.
+
+4.6 Cost of the offset, standby and power benches
+   Each bench was run on commit bf4bf13 and on this change side by side
+   with ``signoff sim signoff/revmac.toml BENCH --corner C --samples N``,
+   with ``rusage all`` after each transient, and eight or more ngspice
+   processes on eight cores.
+
+   The offset deck now bisects a window of its full search: 0.375 LSB
+   either side of level 7.5 at trim code 8, then a window of eight grid
+   cells around the expected trim step at code 15. Every probe of a window
+   is one that the full search also makes, an edge that no probe has
+   passed is probed last, and the full range is searched when the level
+   lies past it. The decision is read at 231.5 ns and each transient ends
+   at 232 ns, because the latch has settled by 222 ns. A sample takes 9
+   transients instead of 15 (10 in two of the 30 samples): 39259 against
+   68311 iterations and 38 against 67 CPU seconds at sample 1. All 30
+   samples gave the figures of the old deck, with offset_ratio at -0.380
+   and 0.239 at mean minus and plus 3 sigma, in 1138 against 2018 CPU
+   seconds. In samples 22 and 29 a window edge is probed last, so outp,
+   read in the last transient, differs by 0.32 mV. Two settings were not
+   kept: source stepping for the operating point (0.89 of the iterations)
+   moved the trim step of sample 4 by two grid cells, and a time step of
+   0.4 ns (0.71 of the iterations) moved the offset of sample 3 by 0.035
+   LSB. The deck's switching level carries about 0.005 LSB of numerical
+   noise, so any change of numerics moves a result by a cell or two.
+
+   The standby bench takes its first access at 1125 ns, and its first
+   read 1125 ns after PD falls, the edges after READY. It sets xtrtol to
+   7 again, which ngspice lowers to 1 beside the d_cosim logic. It read
+   the same 20 bits (bit_errors 0) at tt, ss and ff in 0.64 to 0.67 of the
+   iterations and 0.62 to 0.69 of the CPU time (36821 against 56949
+   iterations at tt). The same setting turned three column codes at ff
+   (4.1), but the standby figure is a read bit that sits on a rail.
+
+   The power bench starts its first operation at 1125 ns and runs with
+   KLU. At tt it gave the same three codes and 40.948 uW in 30221 against
+   30652 iterations and 931 against 1278 CPU seconds. With the new start,
+   Sparse with the 2 ns step collapsed at VREF at 3.57 us, so the
+   fallback is KLU with the 1 ns step, which gave the same codes and
+   40.957 uW.
 
 5 Model, logic and flow
 -----------------------

@@ -34,40 +34,77 @@ an access is held one deep.
 
 ## 2 Results
 
-The document "Revmac datasheet", section 5, gives every figure of the
-specification and of the project's own rows, with its view (model,
-schematic with the extracted array, schematic, RTL or flow), its corners and
-the run that made it: `bash .ci/run` on a clean clone of commit 1ca3e77
-(2026-12-26), which took 60 minutes (3588 s) on 8 cores and ended in
-SIGNOFF OPEN for `signoff/revmac.toml`, with only the floating-plate row
-failing, and SIGNOFF PASS for `signoff/revmac_array.toml`. The array covers
-19355 um2 (revmac_array.area_um2).
+The table gives every row of the specification and of the project's own,
+with its limit, its worst figure over the corners that the row names, that
+corner, and the view: the schematic with the array extracted from its
+layout (extracted), the schematic alone where the bench holds no array, the
+real-number model, the RTL or the flow. Every figure comes from one run,
+`bash .ci/run` on a clean clone of commit 9cb4d85 (2026-12-26), which took
+44 minutes (2630 s) on 8 cores and ended in SIGNOFF OPEN for
+`signoff/revmac.toml`, with only the floating-plate row failing, and
+SIGNOFF PASS for `signoff/revmac_array.toml`. The document "Revmac
+datasheet", section 5, gives the least, typical and greatest value of each.
 
-In that run the model is within 0.021 step of the transistor transfer at
-the five corners, the control's bench checks 10,601 conversions with no
-failure, the routed control has no violation and a worst slack of 0.104 ns
-at the fast corner with the 5% derate, and the three planted faults of
-`signoff/revmac.toml` and the layout fault of the array are caught.
+| Row | Limit | Worst | Corner | View |
+|---|---|---|---|---|
+| Levels of 0 to 16 decoded wrongly after trim (decode, decode_typical) | 0 | 0 | all five | extracted |
+| Levels decoded wrongly in 20 trimmed mismatch samples (decode_mismatch, stretch) | 0 | 9 at sample 4, missed; 19 samples at 0 | ss_1p08V_m40C | extracted |
+| Charge-amplifier INL (inl_typical) | 0.1 step | 0.0019 step | tt_1p20V_27C | extracted |
+| Charge-amplifier INL (inl) | 0.25 step | 0.0127 step | ss_1p08V_m40C | extracted |
+| Full-scale output step (full_scale) | 0.5 V or more | 0.548 V | ss_1p08V_m40C | extracted |
+| Tian phase margin, compute phase (phase_margin) | 55 deg or more | 75.1 deg | sf_1p08V_m40C | extracted |
+| Power-down release to the first correct code (wake) | 3 us | 2.13 us | ss_1p08V_m40C | extracted |
+| Wake-up (wake_stretch, stretch) | 1.5 us | 2.13 us, missed | ss_1p08V_m40C | extracted |
+| Bias within 5 percent after release or a supply ramp (startup) | 1 us | 0.288 us | ss_1p08V_m40C | schematic |
+| Power-down current, weights held (pd_current) | 1 uA | 0.631 uA | ff_1p32V_85C | extracted |
+| Weight bits read back wrongly after power-down (weights) | 0 | 0 | all five | extracted |
+| Active power at one operation a microsecond (active_power) | 50 uW | 40.9 uW | tt_1p20V_27C | extracted, logic as kit cells |
+| Untrimmed offset over half the trim range, 3 sigma of 30 samples (trim_range) | within -0.75 and 0.75 | -0.380 and 0.239 | tt_1p20V_27C | schematic |
+| Model against the transistor transfer (model, model_typical) | 0.2 step | 0.021 step | ss_1p08V_m40C | model and extracted |
+| Failed checks of the control's bench (logic_bench) | 0 | 0 | none | RTL and model |
+| Conversions checked by that bench (logic_sweep) | 10000 or more | 10601 | none | RTL and model |
+| Unknown outputs after reset (reset_test) | 0 | 0 | none | RTL |
+| Violations of the routed control (flow_violations) | 0 | 0 | none | flow |
+| Worst slack, 5 percent derate (slack_slow, slack_fast) | 0 ns or more | 0.104 ns | fast Liberty corner | flow |
+| Switching point after the level-8 offset (threshold_error, own) | 0.13 LSB | 0.106 LSB | ss_1p08V_m40C | schematic |
+| Lowest LINE at level 16 (line_above_ground, own) | 0.05 V or more | 0.118 V | fs_1p08V_85C | extracted |
+| Highest OUT at level 16 (out_below_vdd, own) | 0.95 V | 0.873 V | ff_1p32V_85C | extracted |
+| Lowest OUT at level 16 (out_above_ground, own) | 0.05 V or more | 0.218 V | fs_1p08V_85C | extracted |
+| OUT error from fifteen floating W = 0 plates (floating_plates, own) | 0.05 LSB | 0.087 LSB, missed | ff_1p32V_85C | extracted |
+| Word lines or weights disturbed at wake-up (wake_isolation, own) | 0 | 0 | ff_1p32V_85C | extracted, logic as kit cells |
+| Charge step of a row against Cf/16 (revmac_array row_step, own) | 0.02 step | 0.0022 step | tt_1p20V_27C | extracted |
+| DRC errors and LVS of the drawn array (revmac_array) | 0, match | 0, match | | layout |
+| Area of the drawn array (revmac_array.area_um2) | | 19355 um2 | | layout |
 
-Rows that are not met stand in `signoff/pending`, which CI prints. The
-stretch row of mismatch samples misses at three samples (design notes,
-section 2.13), the floating-plate row misses at every corner (section 1.14),
-the wake-up stretch row misses because READY waits eight CLK edges after the
-release, and the sign-off takes twice its aim of 30 minutes (section 4.2).
-The crossing runs, outside CI, are in the document "Revmac crossing runs".
+The three planted faults of `signoff/revmac.toml` and the layout fault of
+the array were caught in the same run. Rows that are not met stand in
+`signoff/pending`, which CI prints: the floating-plate row at every corner
+(design notes, section 1.14), the stretch row of mismatch samples at
+sample 4 (section 2.13), the wake-up stretch row, because READY waits
+eight CLK edges after the release, and the sign-off time against its aim of
+30 minutes (section 4.2). The crossing runs, outside CI, are in the
+document "Revmac crossing runs".
 
 ## 3 Use
 
 Two commands do all the set-up from a fresh clone. The first runs the main
-job, the whole-column bench at the typical corner. The second passes the
-tests: the Python tests, the project's measurement of the kit's LU.b and
-wide-line spacing rules on the drawn array, then `signoff run` on every
-configuration in `signoff/`.
+job, the whole-column bench at the typical corner, and prints each
+conversion of its trim search and of the 17 levels with its code as it
+comes, then the bench's figures and signoff's verdict on its rows; it takes
+about ten minutes of one core. The second passes the tests: the Python
+tests, the project's measurement of the kit's LU.b and wide-line spacing
+rules on the drawn array, then `signoff run` on every configuration in
+`signoff/`.
 
 ```
 make column
 make check
 ```
+
+Both need the IHP SG13G2 kit under `$PDK_ROOT` (the folder that holds
+`ihp-sg13g2`), and `make check` and `make flow` need the
+OpenROAD-flow-scripts flow folder in `$FLOW_HOME`. make stops with a message
+naming the variable when either does not hold them.
 
 `make sim BENCH=name CORNER=corner` runs one bench at one corner, `make
 layout` draws the array into `build/layout/`, `make rules` measures its two
