@@ -68,7 +68,7 @@ def inputs_for(weights, level):
 
 
 def plan(search=True):
-    """The host's steps as (kind, level or data, word or row), and the levels in order."""
+    """The host's steps as (kind, level or data, word or row)."""
     steps = []
     if search:
         steps.append((SEARCH, TRIM_LEVEL, inputs_for(FIRST_WEIGHTS, TRIM_LEVEL)))
@@ -142,15 +142,16 @@ def read_host(lines, codes):
     trials, levels, window = [], [], None
     results = iter(codes)
     for line in lines:
-        trial, level = HOST_TRIM.match(line), HOST_LEVEL.match(line)
+        trial, level, edges = (HOST_TRIM.match(line), HOST_LEVEL.match(line),
+                               HOST_WINDOW.match(line))
         if trial or level:
-            value, code = int((trial or level).group(1)), int((trial or level).group(2))
+            value, code = (int(group) for group in (trial or level).groups())
             seen = next(results, None)
             if seen != code:
                 raise RuntimeError(f"host read code {code} at '{line}', the waveforms {seen}")
             (trials if trial else levels).append((value, code))
-        elif HOST_WINDOW.match(line):
-            window = tuple(int(value) for value in HOST_WINDOW.match(line).groups())
+        elif edges:
+            window = tuple(int(value) for value in edges.groups())
         elif not (HOST_WRITE.match(line) or line == "plan done"):
             raise RuntimeError(f"host: {line}")
     if next(results, None) is not None:
@@ -158,7 +159,7 @@ def read_host(lines, codes):
     return trials, window, levels
 
 
-def trim_window(found, wanted, required=True):
+def trim_window(found, wanted):
     """(lowest, highest) trim code of the widest run of converted codes, in code
     order, that all decode wanted. A code left out between two that decode is
     taken to decode too, since the threshold moves monotonically with trim."""
@@ -174,7 +175,7 @@ def trim_window(found, wanted, required=True):
             if best is None or end - start > best[1] - best[0]:
                 best = (start, end)
             start = None
-    if best is None and required:
+    if best is None:
         raise RuntimeError(f"no trim code decodes level {wanted - 8}: codes {found}")
     return best
 

@@ -93,7 +93,6 @@ module column_host #(
     logic [15:0] search_word;
     int          trial;
     bit          searching;
-    bit          running;
 
     function automatic logic [3:0] kind_of(input int index);
         return index < STEPS ? plan[index][31:28] : 4'd0;
