@@ -24,8 +24,8 @@ from revmac import column, spice  # noqa: E402
 from revmac.column import PERIOD_NS  # noqa: E402
 
 OPERATION_NS = 8 * PERIOD_NS
-# READY rises 8 CLK edges after PD falls, at 1000 ns, and the host starts at the next edge
-PREAMBLE_NS = 1125.0
+# READY rises 2 CLK edges after PD falls, at 250 ns, and the host starts at the next edge
+PREAMBLE_NS = 375.0
 WRITE_NS = 2 * PERIOD_NS
 TRIM_CODES = 16
 TRIM_LEVEL = 8

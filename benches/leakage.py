@@ -11,7 +11,9 @@ metastable.
 
 PD is then released with CLK running. The logic's rail comes up while its
 flip-flops are in unknown states, so the bench counts word lines that rise
-and weights that change until READY (wake_weight_errors)."""
+and weights that change until the end (wake_weight_errors). It also prints
+the time from the release to the rail at 90 percent of VDD and to awake, which
+opens the isolation and releases the logic's reset."""
 import functools
 import os
 import pathlib
@@ -37,7 +39,7 @@ def main():
     stim.set_word("trim", 4, 0, 8)
     word_lines = [f"v(xcol.wl{row})" for row in range(16)]
     weights = [f"v({q})" for q, _ in column.latch_nodes(netlist)]
-    saves = ["i(vdd)", "i(vrefsrc)", "v(vddl)", "v(ready)"] + word_lines + weights
+    saves = ["i(vdd)", "i(vrefsrc)", "v(vddl)", "v(awake)", "v(ready)"] + word_lines + weights
     control = "set wr_singlescale\nset wr_vecnames\n" f"wrdata supply.txt {' '.join(saves)}"
     make_deck = functools.partial(
         column.deck, "leakage: power-down, CLK stopped, logic as kit cells, then wake",
@@ -67,6 +69,12 @@ def main():
         changed += not held
     if column.level_at(waves, "v(ready)", STOP_NS - 10.0, vdd) != 1:
         raise RuntimeError("READY did not rise after the wake-up")
+    for name, node, level in (("rail_up_ns", "v(vddl)", 0.9 * vdd),
+                              ("awake_ns", "v(awake)", vdd / 2)):
+        above = after & (waves[node] > level)
+        if not above.any():
+            raise RuntimeError(f"{node} stayed below {level:.3f} V after the release")
+        print(f"{name} = {time[above][0] * 1e9 - RELEASE_NS:.2f}")
     print(f"wake_word_line_pulses = {pulses}")
     print(f"wake_weight_errors = {changed + pulses}")
     return 0

@@ -16,8 +16,8 @@ from revmac.column import PERIOD_NS  # noqa: E402
 
 WEIGHTS = 0x5A3C
 PATTERNS = [0xF0F3, 0x0FFF, 0x5A3C]
-# READY rises at the 1000 ns CLK edge and START is taken at the next one
-FIRST_START_NS = 9 * PERIOD_NS
+# READY rises at the 250 ns CLK edge and START is taken at the next one
+FIRST_START_NS = 3 * PERIOD_NS
 OPERATION_NS = 8 * PERIOD_NS
 
 

@@ -19,11 +19,11 @@ PATTERN = 0x5555
 NEIGHBOUR_ROWS = 4
 ACCESS_CYCLES = 2
 POWER_DOWN_NS = 1000.0
-# READY rises at the eighth CLK edge after PD falls, and the first access is
-# taken at the next edge: at 1125 ns after PD falls at 50 ns, and nine cycles
-# after PD falls on an edge at the wake.
-WAKE_NS = 9 * PERIOD_NS
-FIRST_ACCESS_NS = 9 * PERIOD_NS
+# READY rises at the second CLK edge after PD falls, and the first access is
+# taken at the next edge: at 375 ns after PD falls at 50 ns, and three cycles
+# after PD falls on an edge at the wake, which the synchroniser misses.
+WAKE_NS = 3 * PERIOD_NS
+FIRST_ACCESS_NS = 3 * PERIOD_NS
 
 
 def plan():

@@ -28,13 +28,15 @@ xcmp   vtn vtp cmpclk smpp_a trim0 trim1 trim2 trim3 dec vref vdd vss revmac_com
 xhead  vddl pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4   $ 2 mV drop at the logic's 1 mA edge peaks
 
 * ---------------------------------------------------------------- wake synchroniser, always on
-* Isolation opens two CLK edges after PD falls, once the logic rail is up, and the
-* logic is held in reset until then through awake.
-xpdinv pdb pd vdd vss sg13g2_inv_1
-xtie   wake_hi vdd vss sg13g2_tiehi
-xwake1 wake1 clk wake_hi pdb vdd vss sg13g2_dfrbpq_1
-xwake2 awake clk wake1 pdb vdd vss sg13g2_dfrbpq_1
-xirst    rstl      rstn      awake vdd vss sg13g2_and2_1
+* PD or RST_N clears both flip-flops at once, and the release reaches awake at the second
+* CLK edge. awake opens the isolation and, buffered as rstl, is the logic's only reset, so
+* the logic rail has had one CLK period or more to come up when either happens.
+xpdinv   pdb          pd           vdd vss sg13g2_inv_1
+xclear   wake_clear_n rstn   pdb   vdd vss sg13g2_and2_1
+xtie     wake_hi                   vdd vss sg13g2_tiehi
+xwake1   wake1        clk wake_hi  wake_clear_n vdd vss sg13g2_dfrbpq_1
+xwake2   awake        clk wake1    wake_clear_n vdd vss sg13g2_dfrbpq_1
+xirst    rstl         awake        vdd vss sg13g2_buf_1
 
 * ---------------------------------------------------------------- isolation gates, always on
 xisel0   sel_a0 sel0 awake vdd vss sg13g2_and2_1

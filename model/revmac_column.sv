@@ -57,13 +57,15 @@ module revmac_column #(
     end
 
     // ------------------------------------------------------------ wake synchroniser and isolation
-    logic wake_first;
+    logic wake_clear_n, wake_first;
 
-    always_ff @(posedge clk or posedge pd)
-        if (pd) {awake, wake_first} <= 2'b00;
-        else    {awake, wake_first} <= {wake_first, 1'b1};
+    assign wake_clear_n = rst_n & ~pd;
 
-    assign rstl = rst_n & awake;
+    always_ff @(posedge clk or negedge wake_clear_n)
+        if (!wake_clear_n) {awake, wake_first} <= 2'b00;
+        else               {awake, wake_first} <= {wake_first, 1'b1};
+
+    assign rstl = awake;
 
     logic        rst_a, smpn_a, smpp_a, cmpen_a, pchb_a, wen_a, sae_a, wbit_a;
     logic [4:0]  dac_a;

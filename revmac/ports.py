@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # ports.py -- revmac_ctrl port list shared by the netlist writers
 # ----------------------------------------------------------------------------
-INPUTS = [("clk", 1), ("rst_n", 1), ("pd", 1), ("start", 1), ("x", 16), ("waddr", 4),
-          ("wdata", 1), ("we", 1), ("re", 1), ("dec", 1), ("sense", 1)]
+INPUTS = [("clk", 1), ("rst_n", 1), ("start", 1), ("x", 16), ("waddr", 4), ("wdata", 1),
+          ("we", 1), ("re", 1), ("dec", 1), ("sense", 1)]
 OUTPUTS = [("rst", 1), ("smpn", 1), ("smpp", 1), ("cmpen", 1), ("dac", 5), ("sel", 16),
            ("wle", 16), ("wen", 1), ("wbit", 1), ("pchb", 1), ("sae", 1), ("rdata", 1),
            ("code", 5), ("done", 1), ("ready", 1)]

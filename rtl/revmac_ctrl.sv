@@ -3,12 +3,9 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module revmac_ctrl #(
-    parameter int WAKE_CYCLES = 4
-) (
+module revmac_ctrl (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        pd,
     input  logic        start,
     input  logic [15:0] x,
     input  logic [3:0]  waddr,
@@ -35,32 +32,12 @@ module revmac_ctrl #(
     output logic        ready
 );
 
-    // ------------------------------------------------------------ reset release
-    // PD and RST_N clear everything at once; their release is taken on CLK.
-    logic clear_n;
-    logic [1:0] release_sync;
-
-    assign clear_n = rst_n & ~pd;
-
-    always_ff @(posedge clk or negedge clear_n)
-        if (!clear_n) release_sync <= 2'b00;
-        else          release_sync <= {release_sync[0], 1'b1};
-
-    logic run_n;
-    assign run_n = release_sync[1];
-
-    // ------------------------------------------------------------ ready counter
-    localparam int WAKE_BITS = $clog2(WAKE_CYCLES + 1);
-    logic [WAKE_BITS-1:0] wake_count;
-
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
-            wake_count <= '0;
-            ready      <= 1'b0;
-        end else if (!ready) begin
-            if (wake_count == WAKE_BITS'(WAKE_CYCLES - 1)) ready <= 1'b1;
-            wake_count <= wake_count + 1'b1;
-        end
+    // ------------------------------------------------------------ ready
+    // rst_n comes from the column's always-on wake synchroniser, which clears on PD
+    // or RST_N and releases on CLK, so it needs no second stage here. READY follows
+    // it at once, because VCM and VCMP have settled by the first N sample (design
+    // notes 5.9).
+    assign ready = rst_n;
 
     // ------------------------------------------------------------ phase sequencer
     // phase counts cycles 0 to 7 of an operation while busy is set. Every phase
@@ -70,7 +47,7 @@ module revmac_ctrl #(
     logic [15:0] x_held;
     logic        begin_op;
 
-    assign begin_op = ready && start && (!busy || phase == 3'd7);
+    assign begin_op = start && (!busy || phase == 3'd7);
 
     always_comb begin
         busy_next  = busy && phase != 3'd7;
@@ -81,8 +58,8 @@ module revmac_ctrl #(
         end
     end
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             busy   <= 1'b0;
             phase  <= 3'd0;
             x_held <= '0;
@@ -95,8 +72,8 @@ module revmac_ctrl #(
     // ------------------------------------------------------------ SAR register
     logic [4:0] trial;
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             dac   <= 5'b10000;
             trial <= 5'b10000;
             code  <= 5'd0;
@@ -126,8 +103,8 @@ module revmac_ctrl #(
     // idle and in the high half of cycle 0.
     logic reset_window, reset_fall;
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             smpn         <= 1'b1;
             smpp         <= 1'b1;
             cmpen        <= 1'b0;
@@ -139,8 +116,8 @@ module revmac_ctrl #(
             reset_window <= !busy_next || phase_next == 3'd0;
         end
 
-    always_ff @(negedge clk or negedge run_n)
-        if (!run_n) reset_fall <= 1'b0;
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) reset_fall <= 1'b0;
         else        reset_fall <= busy && phase == 3'd0;
 
     assign rst = reset_window & ~reset_fall;
@@ -149,12 +126,12 @@ module revmac_ctrl #(
     // IL falls at the falling edge of cycle 1 and returns at the rising edge of cycle 4.
     logic line_rise_window, line_fall_window;
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) line_rise_window <= 1'b0;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) line_rise_window <= 1'b0;
         else        line_rise_window <= busy_next && phase_next >= 3'd1 && phase_next <= 3'd3;
 
-    always_ff @(negedge clk or negedge run_n)
-        if (!run_n) line_fall_window <= 1'b0;
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) line_fall_window <= 1'b0;
         else        line_fall_window <= busy && phase >= 3'd1 && phase <= 3'd3;
 
     assign sel = (line_rise_window & line_fall_window) ? x_held : 16'h0000;
@@ -172,17 +149,17 @@ module revmac_ctrl #(
     logic       take_new, take_pend;
 
     assign take_pend = pend_valid && !busy_next && !acc_valid;
-    assign take_new  = (we || re) && ready && !busy_next && !acc_valid && !pend_valid;
+    assign take_new  = (we || re) && !busy_next && !acc_valid && !pend_valid;
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             pend_valid <= 1'b0;
             pend_write <= 1'b0;
             pend_data  <= 1'b0;
             pend_addr  <= '0;
         end else begin
             if (take_pend) pend_valid <= 1'b0;
-            if ((we || re) && ready && !take_new && (!pend_valid || take_pend)) begin
+            if ((we || re) && !take_new && (!pend_valid || take_pend)) begin
                 pend_valid <= 1'b1;
                 pend_write <= we;
                 pend_data  <= wdata;
@@ -190,8 +167,8 @@ module revmac_ctrl #(
             end
         end
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             acc_valid <= 1'b0;
             acc_write <= 1'b0;
             acc_data  <= 1'b0;
@@ -215,8 +192,8 @@ module revmac_ctrl #(
     logic [15:0] wl_fall, wl_rise;
     logic        wen_fall, wen_rise, sae_fall, sae_rise, pch_off;
 
-    always_ff @(negedge clk or negedge run_n)
-        if (!run_n) begin
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
             wl_fall  <= '0;
             wen_fall <= 1'b0;
             sae_fall <= 1'b0;
@@ -230,8 +207,8 @@ module revmac_ctrl #(
             end
         end
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             wl_rise  <= '0;
             wen_rise <= 1'b0;
             sae_rise <= 1'b0;
@@ -248,8 +225,8 @@ module revmac_ctrl #(
     assign wbit = acc_data;
 
     // the sense latch holds its bit after SAE falls, so it is taken on the same edge
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n)                     rdata <= 1'b0;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                     rdata <= 1'b0;
         else if (acc_valid && !acc_write) rdata <= sense;
 
 endmodule

@@ -222,7 +222,6 @@ endmodule
 module column_top (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        pd,
     input  logic        start,
     input  logic [15:0] x,
     input  logic [3:0]  waddr,

@@ -30,7 +30,7 @@ module model_tb #(
     logic [15:0] sel, wle;
 
     revmac_ctrl ctrl (
-        .clk, .rst_n(rstl), .pd, .start, .x, .waddr, .wdata, .we, .re, .dec, .sense,
+        .clk, .rst_n(rstl), .start, .x, .waddr, .wdata, .we, .re, .dec, .sense,
         .rst, .smpn, .smpp, .cmpen, .dac, .sel, .wle, .wen, .wbit, .pchb, .sae, .rdata,
         .code, .done, .ready
     );

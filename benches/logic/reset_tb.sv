@@ -7,7 +7,6 @@ module reset_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'bx;
-    logic        pd = 1'bx;
     logic        start = 1'b0;
     logic [15:0] x = 16'h5A3C;
     logic [3:0]  waddr = 4'd0;
@@ -42,8 +41,7 @@ module reset_tb;
 
     initial begin
         // power-up: inputs undefined, then reset asserted with the clock running
-        #20  pd = 1'b0;
-        #20  rst_n = 1'b0;
+        #40  rst_n = 1'b0;
         @(posedge clk); #1 check("in reset");
         repeat (3) @(posedge clk);
         #1 check("held in reset");
@@ -56,13 +54,14 @@ module reset_tb;
         @(negedge clk) start = 1'b0;
         repeat (10) begin @(posedge clk); #1 check("in an operation"); end
 
-        // power-down in mid-operation with the clock stopped, then wake
+        // power-down in mid-operation: the column's synchroniser clears rst_n at
+        // once and releases it after a falling edge
         @(negedge clk) start = 1'b1;
         repeat (3) @(posedge clk);
-        #20 pd = 1'b1;
+        #20 rst_n = 1'b0;
         #1 check("at power-down");
         #1000 check("in power-down");
-        pd = 1'b0;
+        @(negedge clk) rst_n = 1'b1;
         repeat (12) begin @(posedge clk); #1 check("after wake"); end
 
         // reset asserted asynchronously between edges

@@ -5,15 +5,14 @@
 
 module revmac_ctrl_tb;
 
-    // A PD release passes the column's wake synchroniser ahead of the control's
-    // own, so READY comes two edges later than after an RST_N release.
-    localparam realtime PERIOD         = 125.0;
-    localparam realtime MARGIN_MIN     = PERIOD / 4;
-    localparam int      SWEEP          = 10000;
-    localparam int      REWRITE_EVERY  = 100;
-    localparam int      WAKE_EDGES_PD  = 8;
-    localparam int      WAKE_EDGES_RST = 6;
-    localparam int      MISS_LINES     = 50;
+    // PD and RST_N pass the column's one wake synchroniser, so READY rises at the
+    // second CLK edge after either release.
+    localparam realtime PERIOD        = 125.0;
+    localparam realtime MARGIN_MIN    = PERIOD / 4;
+    localparam int      SWEEP         = 10000;
+    localparam int      REWRITE_EVERY = 100;
+    localparam int      WAKE_EDGES    = 2;
+    localparam int      MISS_LINES    = 50;
 
     integer seed = 1729;
 
@@ -34,7 +33,7 @@ module revmac_ctrl_tb;
     logic [15:0] sel, wle;
 
     revmac_ctrl ctrl (
-        .clk, .rst_n(rstl), .pd, .start, .x, .waddr, .wdata, .we, .re, .dec, .sense,
+        .clk, .rst_n(rstl), .start, .x, .waddr, .wdata, .we, .re, .dec, .sense,
         .rst, .smpn, .smpp, .cmpen, .dac, .sel, .wle, .wen, .wbit, .pchb, .sae, .rdata,
         .code, .done, .ready
     );
@@ -279,7 +278,7 @@ module revmac_ctrl_tb;
         x        = draw();
         start    = 1'b1;
         clock_on = 1'b1;
-        wait_ready(power_down ? WAKE_EDGES_PD : WAKE_EDGES_RST, name);
+        wait_ready(WAKE_EDGES, name);
         operate(x, 1'b0);
         finish();
         read_all({"read after ", name});
@@ -296,7 +295,7 @@ module revmac_ctrl_tb;
         if (ready !== 1'b0) miss("READY high in reset");
         pd    = 1'b0;
         rst_n = 1'b1;
-        wait_ready(WAKE_EDGES_PD, "power-up");
+        wait_ready(WAKE_EDGES, "power-up");
 
         // every row written and read
         pattern = draw();
