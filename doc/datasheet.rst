@@ -62,8 +62,8 @@ RDATA          output     weight read back, valid one cycle after the access
 TRIM[3:0]      input      comparator offset trim, offset binary, 8 is zero
 CODE[4:0]      output     result, level + 8
 DONE           output     high for one cycle after every result
-READY          output     high eight CLK edges after PD falls, or six after
-                          RST_N rises with PD low
+READY          output     high from the second CLK edge after the later
+                          release of PD and RST_N
 =============  =========  ===================================================
 
 4 Operating conditions
@@ -97,7 +97,13 @@ Every figure comes from one run: ``bash .ci/run`` on a clean clone of
 commit 9cb4d85, 2026-12-26, which took 44 minutes of wall time on 8 cores
 and ended in SIGNOFF OPEN for ``signoff/revmac.toml`` and SIGNOFF PASS for
 ``signoff/revmac_array.toml``. ``make sim BENCH=name CORNER=corner`` repeats
-one figure.
+one figure. The single wake synchroniser of commit c27cebc changed six rows,
+whose figures come from ``signoff sim signoff/revmac.toml BENCH --corner
+CORNER --samples 0 -j 1`` on that commit instead: wake, its stretch row and
+the change of VCM and VCMP (wake, ss_1p08V_m40C), power-down current (leakage,
+ff_1p32V_85C), active power (power, tt_1p20V_27C) and the slack of the routed
+control (flow). The other benches that it touches (standby at tt and ss,
+logic, reset and the column bench at tt) gave the figures of the table again.
 
 .. list-table::
    :header-rows: 1
@@ -149,14 +155,21 @@ one figure.
      - 3 us at ss
      - 
      - 
-     - 2.13 us (ss)
+     - 1.375 us (ss)
      - schematic, extracted array
      - ss
    * - Wake-up (wake, stretch row)
      - 1.5 us
      - 
      - 
-     - 2.13 us (ss), missed
+     - 1.375 us (ss)
+     - schematic, extracted array
+     - ss
+   * - Change of VCM or VCMP between the samples of the first operation after READY (wake, own row)
+     - 1 mV
+     - 
+     - 
+     - 0.475 mV (ss)
      - schematic, extracted array
      - ss
    * - Bias within 5 percent after PD release or a supply ramp (startup)
@@ -170,7 +183,7 @@ one figure.
      - 1 uA at ff
      - 
      - 
-     - 0.631 uA (ff)
+     - 0.637 uA (ff)
      - schematic, extracted array
      - ff
    * - Weight bits read back wrongly after writes, reads and power-down (standby)
@@ -183,7 +196,7 @@ one figure.
    * - Active power at one operation a microsecond (power)
      - 50 uW at tt
      - 
-     - 40.9 uW
+     - 40.1 uW
      - 
      - schematic, extracted array, logic as kit cells
      - tt
@@ -231,9 +244,9 @@ one figure.
      - none
    * - Worst slack, 5 percent derate, slow and fast Liberty corners (flow)
      - 0 ns or more
-     - 0.104 ns (fast)
+     - 0.099 ns (fast)
      - 
-     - 0.307 ns (slow)
+     - 0.310 ns (slow)
      - OpenROAD flow
      - none
    * - Worst switching point of the CDAC and comparator after the level-8 offset (model, own row)
@@ -338,11 +351,32 @@ precharge change.
 While PD is high the bias, the OTA and the comparator are off, a PMOS header
 removes the logic's supply, and always-on gates hold every word line low,
 every input line at VREF and the comparator clock off. The weights are kept
-in the bit cells. PD and RST_N clear the control at once, and their release
-is synchronised to CLK. READY rises eight CLK edges after PD falls, because
-the release passes the column's wake synchroniser and then the control's
-own, and six edges after RST_N rises while PD is low. The first operation
-started when READY rises ends correct within the wake-up time of section 5.
+in the bit cells.
+
+PD and RST_N clear an always-on synchroniser of two kit flip-flops at once.
+Its output (awake) opens the isolation gates and is the control's reset, and
+it rises at the second CLK edge after the later release. READY rises with it,
+so an operation can start at the next edge, and DONE follows nine edges after
+READY. The logic's rail has then been on for at least one CLK period, which
+is far more than it needs. The bias starts when PD falls, and VCM and VCMP
+move by less than 1 mV between the two samples of the first operation. These
+figures are given in the table below for PD falling on a CLK edge, which the
+synchroniser misses, and 2 ns before one, which it takes. The first case
+gives the longest wake-up and the second leaves the bias the least time.
+
+==============  ===============  ======  ========  ==========  ===========
+Corner          PD falls         READY   DONE      VCM change  VCMP change
+==============  ===============  ======  ========  ==========  ===========
+ss_1p08V_m40C   on a CLK edge    251 ns  1.375 us  0.281 mV    0.206 mV
+ss_1p08V_m40C   2 ns before one  128 ns  1.252 us  0.475 mV    0.286 mV
+tt_1p20V_27C    on a CLK edge    251 ns  1.375 us  0.177 mV    -0.184 mV
+tt_1p20V_27C    2 ns before one  128 ns  1.252 us  0.317 mV    -0.108 mV
+==============  ===============  ======  ========  ==========  ===========
+
+READY and DONE are counted from the fall of PD, with CLK stopped before it.
+Each operation is at level 16 and every code was right. The figures come from
+``signoff sim signoff/revmac.toml wake --corner CORNER --samples 0 -j 1`` on
+commit c27cebc (schematic, extracted array).
 
 8 Trim
 ------

@@ -941,3 +941,61 @@ change that added the model, with ``signoff sim signoff/revmac.toml BENCH
    runs it once more at tt. In the CI run of commit 1ca3e77 the model bench
    took 33.4 worker minutes over the five corners, and the three planted
    faults of ``signoff/revmac.toml`` 361 s of wall time side by side.
+
+5.9 Wake-up through two synchronisers and a count
+   The wake bench gave 2.13 us at ss_1p08V_m40C against the stretch row of
+   1.5 us. The release of PD passed the column's always-on synchroniser,
+   then the control's own pair of flip-flops and a count of four, so READY
+   rose eight CLK edges after the release, and DONE comes nine edges after
+   READY. A count of one edge after the synchroniser would still put DONE
+   at 1.5 us plus the gate delays after a release on an edge.
+
+   PD and RST_N now clear one always-on pair of kit flip-flops in
+   ``revmac_analog`` at once, through an AND2 of RST_N and inverted PD. Its
+   output awake opens the isolation gates and, through a buffer, is the
+   control's only reset (rstl). The control has lost its own pair, its
+   count and its PD input, and READY is its reset input, so READY rises at
+   the second CLK edge after the later release. The pair stays on the
+   always-on supply, because it must hold the isolation closed while the
+   logic's rail is off. Its first flip-flop needs a CLK edge after the
+   release, so the rail has been on for one CLK period or more when the
+   isolation opens and the logic leaves reset. The leakage bench
+   (``signoff sim signoff/revmac.toml leakage --corner CORNER --samples 0
+   -j 1``) gave the figures below, with the release on a CLK edge.
+
+   ==============  ============  ==========  =================  ==============
+   Corner          Rail at 90 %  awake       wake_weight_errors pd_current_ua
+   ==============  ============  ==========  =================  ==============
+   ff_1p32V_85C    1.19 ns       250.50 ns   0                  0.6369
+   ss_1p08V_m40C   2.24 ns       250.82 ns   0                  0.0034
+   ==============  ============  ==========  =================  ==============
+
+   READY's count is set by the first operation. Between its N and P
+   samples VCM and VCMP must move by less than 1 mV, and the row
+   wake_drift holds the larger change at ss. The wake bench takes that
+   operation at level 16 and releases PD on a CLK edge, which the
+   synchroniser misses, and 2 ns before one, which it takes and which puts
+   the first N sample 377 ns after the release. With no count the larger
+   change was 0.475 mV at ss and 0.317 mV at tt, both with PD 2 ns before
+   the edge, and wake_us was 1.3751 at both corners (section 7 of the
+   datasheet). All runs of this entry were made on commit c27cebc.
+
+5.10 READY missing from the kit-cell netlist
+   With READY equal to the control's reset input, Yosys kept a bare
+   assignment between two ports, which write_spice leaves out, and
+   ``tools/logic_spice.py`` only noted READY as an unused port, so READY
+   would have floated in the power and leakage decks. The synthesis script
+   now puts a kit buffer on such an assignment (insbuf), and the wrapper
+   stops when no cell drives an output. The routed control has its own
+   output buffer on READY.
+
+5.11 READY at time zero in the column deck
+   The first column run after 5.9 stopped with "no DONE at 1313000"
+   (``signoff sim signoff/revmac.toml column --corner tt_1p20V_27C
+   --samples 0 -j 1``). From the deck's initial state the wake flip-flops
+   drive awake high from 0.27 to 0.39 ns before PD clears them, which the
+   wake bench showed on READY, and the host took that pulse for READY and
+   counted its operations from the edge at 250 ns. The host now samples
+   READY at the falling edges of CLK, as a host on CLK does. The pulse
+   comes from the deck's initial state and not from a release of PD or
+   RST_N, and the control sees no CLK edge during it.

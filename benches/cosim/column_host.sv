@@ -175,8 +175,9 @@ module column_host #(
         step     = 0;
         searching = 0;
 
-        wait (ready === 1'b1);
-        @(negedge clk);
+        // READY is taken at a falling edge, as a host on CLK takes it, because the
+        // deck's initial state raises it for a fraction of a nanosecond at time zero
+        do @(negedge clk); while (ready !== 1'b1);
 
         while (kind_of(step) != 4'd0) begin
             kind = kind_of(step);
