@@ -75,7 +75,7 @@ xrowdrv sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
 + rdata vref 0 vddr 0 revmac_rowdrv
 xarray il0 il1 il2 il3 il4 il5 il6 il7 il8 il9 il10 il11 il12 il13 il14 il15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bl blb 0 0 vdda 0 revmac_array
++ bl blb 0 0 vref vdda 0 revmac_array
 xbrdata rdata_out rdata vddb 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- initial weights

@@ -6,10 +6,12 @@ revmac array charge step of each row and of the feedback capacitor
 
 * ---------------------------------------------------------------- supplies
 vdd     vdd     0      {vdd}
+vrefsrc vref_in 0      {vref}
+rref    vref_in vref   100
 
 * ---------------------------------------------------------------- weights
 * Every cell is written to 1 in the first 30 ns. The plates then charge to VREF through
-* the gate PMOS, which at the slow corner takes some 400 ns, before any row falls.
+* the link NMOS, well before the first row falls.
 vwl     wl_in   0      pwl(0 0 5n 0 6n {vdd} 25n {vdd} 26n 0)
 rwl0    wl_in   wl0    100
 rwl1    wl_in   wl1    100
@@ -76,7 +78,7 @@ rout    out_in  out    100
 
 xarray  il0 il1 il2 il3 il4 il5 il6 il7 il8 il9 il10 il11 il12 il13 il14 il15
 +       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+       bl blb line out vdd 0 revmac_array
++       bl blb line out vref vdd 0 revmac_array
 
 * ---------------------------------------------------------------- run
 .control

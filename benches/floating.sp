@@ -1,6 +1,6 @@
-revmac floating plates: fifteen weight-0 rows selected beside one weight 1
+revmac weight-0 plates: fifteen weight-0 rows selected beside one weight 1
 * ----------------------------------------------------------------------------
-* floating.sp -- error of OUT from floating weight-0 plates
+* floating.sp -- error of OUT from weight-0 rows, plate levels
 * ----------------------------------------------------------------------------
 * Written by benches/make_transfer.py. W = 0001 with X = 0000, 0001, FFFE and
 * FFFF, one operation of 1 us each.
@@ -67,7 +67,7 @@ xbsel15 sel15 sel_s15 vdd 0 sg13g2_buf_1
 xbias   0 vcm vcmp ibias vdd 0 vbn vcn vcp vfold vref revmac_bias
 xota    line out vcm rst 0 ibias vdd 0 vbn vcn vcp vfold revmac_ota
 xarray  il0 il1 il2 il3 il4 il5 il6 il7 il8 il9 il10 il11 il12 il13 il14 il15
-+       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb line out vdd 0 revmac_array
++       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb line out vref vdd 0 revmac_array
 xrow    sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +       0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb
 +       il0 il1 il2 il3 il4 il5 il6 il7 il8 il9 il10 il11 il12 il13 il14 il15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rdata vref vbn vdd 0 revmac_rowdrv
@@ -94,14 +94,16 @@ xcdac   out vtp vtn vdd 0 0 0 0 0 vdd vcmp vref vdd 0 revmac_cdac
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(line) v(vref)
-tran 1n 5000n 0 2n uic
+save v(out) v(line) v(vref) v(xarray.bp0) v(xarray.bp1) v(xarray.bp2) v(xarray.bp3) v(xarray.bp4) v(xarray.bp5) v(xarray.bp6) v(xarray.bp7) v(xarray.bp8) v(xarray.bp9) v(xarray.bp10) v(xarray.bp11) v(xarray.bp12) v(xarray.bp13) v(xarray.bp14) v(xarray.bp15)
+tran 1n 5150n 0 2n uic
 let swing = vector(4)
 let index = 0
 repeat 4
   let begin = 1e-06 + index*1e-06
   let t_ref = begin + 125n
   let t_sig = begin + 375n
+  let v_ref = 10
+  let v_sig = -10
   meas tran v_ref find v(out) at=$&t_ref
   meas tran v_sig find v(out) at=$&t_sig
   let swing[index] = v_sig - v_ref
@@ -118,9 +120,182 @@ let errors[0] = abs(error_zero)
 let errors[1] = abs(error_one)
 let float_error_lsb = vecmax(errors)
 let clean_step_lsb = (swing[1] - swing[0])/lsb
+
+* plates against VREF
+let returned = vector(2)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp0) at=3125.0n
+meas tran v_rail find v(vref) at=3125.0n
+let returned[0] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp0) at=5125.0n
+meas tran v_rail find v(vref) at=5125.0n
+let returned[1] = 1000*abs(v_plate - v_rail)
+let coupled = vector(30)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp1) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[0] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp2) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[1] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp3) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[2] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp4) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[3] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp5) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[4] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp6) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[5] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp7) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[6] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp8) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[7] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp9) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[8] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp10) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[9] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp11) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[10] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp12) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[11] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp13) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[12] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp14) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[13] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp15) at=3375.0n
+meas tran v_rail find v(vref) at=3375.0n
+let coupled[14] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp1) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[15] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp2) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[16] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp3) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[17] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp4) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[18] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp5) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[19] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp6) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[20] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp7) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[21] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp8) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[22] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp9) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[23] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp10) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[24] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp11) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[25] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp12) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[26] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp13) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[27] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp14) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[28] = 1000*abs(v_plate - v_rail)
+let v_plate = 10
+let v_rail = -10
+meas tran v_plate find v(xarray.bp15) at=4375.0n
+meas tran v_rail find v(vref) at=4375.0n
+let coupled[29] = 1000*abs(v_plate - v_rail)
+let w1_return_mv = vecmax(returned)
+let w0_coupled_mv = vecmax(coupled)
+let both = vector(2)
+let both[0] = w1_return_mv
+let both[1] = w0_coupled_mv
+let plate_hold_mv = vecmax(both)
 echo "float_error_lsb = $&float_error_lsb"
 echo "error_level0_lsb = $&error_zero"
 echo "error_level1_lsb = $&error_one"
 echo "clean_step_lsb = $&clean_step_lsb"
+echo "w1_return_mv = $&w1_return_mv"
+echo "w0_coupled_mv = $&w0_coupled_mv"
+echo "plate_hold_mv = $&plate_hold_mv"
 .endc
 .end

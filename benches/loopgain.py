@@ -5,9 +5,10 @@
 """Breaks the loop at the OTA output with a Tian probe and prints the lowest
 phase margin over the weight patterns and output levels of the compute phase.
 
-The weights set the feedback factor: a W = 0 cell floats its compute
-capacitor, so all weights 0 is the lightest load and the widest loop, and all
-weights 1 the heaviest. The output level sets the OTA's gain.
+Every compute capacitor's plate sits on a driven node, IL through the link
+device when W = 1 and the VREF rail through the hold device when W = 0, so
+the weights change only the impedance behind the plates. The output level
+sets the OTA's gain.
 """
 import os
 import pathlib
@@ -54,12 +55,12 @@ ilg     0    outx  dc 0 ac {{lgi}}
 vlevel  outy level dc {shift:.4f}
 rlevel  level line 1e9
 
-* Floating plates (CDAC N, W = 0 cells) get a 1 Tohm path to ground, so the
-* operating point exists.
+* The floating plates of CDAC N get a 1 Tohm path to ground, so the operating
+* point exists.
 .option rshunt=1e12
 
 * ---------------------------------------------------------------- array, drivers, CDAC P tracking
-xarray  {bus('il')} {bus('wl')} bl blb line outy vdd 0 revmac_array
+xarray  {bus('il')} {bus('wl')} bl blb line outy vref vdd 0 revmac_array
 xrow    {' '.join(['0'] * ROWS)} {' '.join(['vdd'] * ROWS)} vdd {wdata} vdd 0 bl blb
 +       {bus('il')} {bus('wl')} rdata vref vbn vdd 0 revmac_rowdrv
 xcdac   outy vtp vtn vdd 0 0 0 0 0 vdd vcmp vref vdd 0 revmac_cdac

@@ -64,7 +64,7 @@ def core(inputs, weights):
         "xbias   0 vcm vcmp ibias vdd 0 vbn vcn vcp vfold vref revmac_bias",
         "xota    line out vcm rst 0 ibias vdd 0 vbn vcn vcp vfold revmac_ota",
         f"xarray  {bus('il')}",
-        f"+       {bus('wl')} bl blb line out vdd 0 revmac_array",
+        f"+       {bus('wl')} bl blb line out vref vdd 0 revmac_array",
         f"xrow    {bus('sel')}",
         f"+       {' '.join(['0'] * ROWS)} 0 0 0 0 bl blb",
         f"+       {bus('il')} {bus('wl')} rdata vref vbn vdd 0 revmac_rowdrv",
@@ -81,7 +81,8 @@ def core(inputs, weights):
 
 
 def swings(count):
-    """Control lines that fill vector swing with OUT at the P sample less OUT at the N sample."""
+    """Control lines that fill vector swing with OUT at the P sample less OUT at the N sample.
+    A meas that fails keeps the old value, so each starts from a value far off the rails."""
     return [
         f"let swing = vector({count})",
         "let index = 0",
@@ -89,6 +90,8 @@ def swings(count):
         f"  let begin = {START_NS * 1e-9:g} + index*{OPERATION_NS * 1e-9:g}",
         f"  let t_ref = begin + {N_SAMPLE_NS:g}n",
         f"  let t_sig = begin + {P_SAMPLE_NS:g}n",
+        "  let v_ref = 10",
+        "  let v_sig = -10",
         "  meas tran v_ref find v(out) at=$&t_ref",
         "  meas tran v_sig find v(out) at=$&t_sig",
         "  let swing[index] = v_sig - v_ref",
@@ -147,15 +150,38 @@ def transfer():
     return lines
 
 
+def plate_offsets(name, checks):
+    """Control lines that fill vector name with |plate - VREF| in mV at each (row, instant)."""
+    lines = [f"let {name} = vector({len(checks)})"]
+    for index, (row, time_ns) in enumerate(checks):
+        lines += [
+            "let v_plate = 10",
+            "let v_rail = -10",
+            f"meas tran v_plate find v(xarray.bp{row}) at={time_ns:.1f}n",
+            f"meas tran v_rail find v(vref) at={time_ns:.1f}n",
+            f"let {name}[{index}] = 1000*abs(v_plate - v_rail)",
+        ]
+    return lines
+
+
 def floating():
     # Row 0 alone holds a 1. Operations 0 and 1 select it with and without the fifteen
-    # floating rows, so the floating rows' error is the difference of equal levels.
+    # weight-0 rows, so the error of those rows is the difference of equal levels.
     inputs = [0x0000, 0x0001, 0xFFFE, 0xFFFF]
-    stop = START_NS + len(inputs) * OPERATION_NS
+    stop = START_NS + len(inputs) * OPERATION_NS + N_SAMPLE_NS + 25
+    selected = [START_NS + index * OPERATION_NS for index, word in enumerate(inputs)]
+    # the weight-1 plate at the N sample after each return of IL, and the weight-0
+    # plates at the P sample after each fall of IL beside them
+    returned = [(0, begin + OPERATION_NS + N_SAMPLE_NS)
+                for begin, word in zip(selected, inputs) if word & 1]
+    coupled = [(row, begin + P_SAMPLE_NS)
+               for begin, word in zip(selected, inputs) for row in range(1, ROWS)
+               if word >> row & 1]
+    plates = " ".join(f"v(xarray.bp{row})" for row in range(ROWS))
     lines = [
-        "revmac floating plates: fifteen weight-0 rows selected beside one weight 1",
+        "revmac weight-0 plates: fifteen weight-0 rows selected beside one weight 1",
         "* ----------------------------------------------------------------------------",
-        "* floating.sp -- error of OUT from floating weight-0 plates",
+        "* floating.sp -- error of OUT from weight-0 rows, plate levels",
         "* ----------------------------------------------------------------------------",
         "* Written by benches/make_transfer.py. W = 0001 with X = 0000, 0001, FFFE and",
         "* FFFF, one operation of 1 us each.",
@@ -165,7 +191,7 @@ def floating():
         ".option method=gear reltol=1e-4",
         ".control",
         "set num_threads=1",
-        "save v(out) v(line) v(vref)",
+        f"save v(out) v(line) v(vref) {plates}",
         f"tran 1n {stop:.0f}n 0 2n uic",
     ] + swings(len(inputs)) + [
         "",
@@ -179,10 +205,22 @@ def floating():
         "let errors[1] = abs(error_one)",
         "let float_error_lsb = vecmax(errors)",
         "let clean_step_lsb = (swing[1] - swing[0])/lsb",
+        "",
+        "* plates against VREF",
+    ] + plate_offsets("returned", returned) + plate_offsets("coupled", coupled) + [
+        "let w1_return_mv = vecmax(returned)",
+        "let w0_coupled_mv = vecmax(coupled)",
+        "let both = vector(2)",
+        "let both[0] = w1_return_mv",
+        "let both[1] = w0_coupled_mv",
+        "let plate_hold_mv = vecmax(both)",
         'echo "float_error_lsb = $&float_error_lsb"',
         'echo "error_level0_lsb = $&error_zero"',
         'echo "error_level1_lsb = $&error_one"',
         'echo "clean_step_lsb = $&clean_step_lsb"',
+        'echo "w1_return_mv = $&w1_return_mv"',
+        'echo "w0_coupled_mv = $&w0_coupled_mv"',
+        'echo "plate_hold_mv = $&plate_hold_mv"',
         ".endc",
         ".end",
         "",

@@ -67,7 +67,7 @@ xbsel15 sel15 sel_s15 vdd 0 sg13g2_buf_1
 xbias   0 vcm vcmp ibias vdd 0 vbn vcn vcp vfold vref revmac_bias
 xota    line out vcm rst 0 ibias vdd 0 vbn vcn vcp vfold revmac_ota
 xarray  il0 il1 il2 il3 il4 il5 il6 il7 il8 il9 il10 il11 il12 il13 il14 il15
-+       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb line out vdd 0 revmac_array
++       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb line out vref vdd 0 revmac_array
 xrow    sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +       0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb
 +       il0 il1 il2 il3 il4 il5 il6 il7 il8 il9 il10 il11 il12 il13 il14 il15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rdata vref vbn vdd 0 revmac_rowdrv
@@ -102,6 +102,8 @@ repeat 17
   let begin = 1e-06 + index*1e-06
   let t_ref = begin + 125n
   let t_sig = begin + 375n
+  let v_ref = 10
+  let v_sig = -10
   meas tran v_ref find v(out) at=$&t_ref
   meas tran v_sig find v(out) at=$&t_sig
   let swing[index] = v_sig - v_ref

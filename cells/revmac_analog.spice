@@ -12,7 +12,7 @@ xbias  pd vcm vcmp ibias vdd vss vbn vcn vcp vfold vref revmac_bias
 xota   line out vcm rst_a pd ibias vdd vss vbn vcn vcp vfold revmac_ota
 xarray il0 il1 il2 il3 il4 il5 il6 il7 il8 il9 il10 il11 il12 il13 il14 il15
 +      wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+      bl blb line out vdd vss revmac_array
++      bl blb line out vref vdd vss revmac_array
 xrow   sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15
 +      wle_a0 wle_a1 wle_a2 wle_a3 wle_a4 wle_a5 wle_a6 wle_a7 wle_a8 wle_a9 wle_a10 wle_a11 wle_a12 wle_a13 wle_a14 wle_a15
 +      wen_a wbit_a pchb_a sae_a bl blb

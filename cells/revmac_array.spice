@@ -4,25 +4,25 @@
 .subckt revmac_array
 + il0 il1 il2 il3 il4 il5 il6 il7 il8 il9 il10 il11 il12 il13 il14 il15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bl blb line out vdd vss
++ bl blb line out vref vdd vss
 
 * ---------------------------------------------------------------- cells
-xc0   wl0   bl blb il0   bp0   vdd vss revmac_bitcell
-xc1   wl1   bl blb il1   bp1   vdd vss revmac_bitcell
-xc2   wl2   bl blb il2   bp2   vdd vss revmac_bitcell
-xc3   wl3   bl blb il3   bp3   vdd vss revmac_bitcell
-xc4   wl4   bl blb il4   bp4   vdd vss revmac_bitcell
-xc5   wl5   bl blb il5   bp5   vdd vss revmac_bitcell
-xc6   wl6   bl blb il6   bp6   vdd vss revmac_bitcell
-xc7   wl7   bl blb il7   bp7   vdd vss revmac_bitcell
-xc8   wl8   bl blb il8   bp8   vdd vss revmac_bitcell
-xc9   wl9   bl blb il9   bp9   vdd vss revmac_bitcell
-xc10  wl10  bl blb il10  bp10  vdd vss revmac_bitcell
-xc11  wl11  bl blb il11  bp11  vdd vss revmac_bitcell
-xc12  wl12  bl blb il12  bp12  vdd vss revmac_bitcell
-xc13  wl13  bl blb il13  bp13  vdd vss revmac_bitcell
-xc14  wl14  bl blb il14  bp14  vdd vss revmac_bitcell
-xc15  wl15  bl blb il15  bp15  vdd vss revmac_bitcell
+xc0   wl0   bl blb il0   bp0   vref vdd vss revmac_bitcell
+xc1   wl1   bl blb il1   bp1   vref vdd vss revmac_bitcell
+xc2   wl2   bl blb il2   bp2   vref vdd vss revmac_bitcell
+xc3   wl3   bl blb il3   bp3   vref vdd vss revmac_bitcell
+xc4   wl4   bl blb il4   bp4   vref vdd vss revmac_bitcell
+xc5   wl5   bl blb il5   bp5   vref vdd vss revmac_bitcell
+xc6   wl6   bl blb il6   bp6   vref vdd vss revmac_bitcell
+xc7   wl7   bl blb il7   bp7   vref vdd vss revmac_bitcell
+xc8   wl8   bl blb il8   bp8   vref vdd vss revmac_bitcell
+xc9   wl9   bl blb il9   bp9   vref vdd vss revmac_bitcell
+xc10  wl10  bl blb il10  bp10  vref vdd vss revmac_bitcell
+xc11  wl11  bl blb il11  bp11  vref vdd vss revmac_bitcell
+xc12  wl12  bl blb il12  bp12  vref vdd vss revmac_bitcell
+xc13  wl13  bl blb il13  bp13  vref vdd vss revmac_bitcell
+xc14  wl14  bl blb il14  bp14  vref vdd vss revmac_bitcell
+xc15  wl15  bl blb il15  bp15  vref vdd vss revmac_bitcell
 
 * ---------------------------------------------------------------- compute units
 * Cu is 3.3 um square, 16.9 fF. Top plates go to the line so that the bottom-plate

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
-* revmac_bitcell.spice -- 6T weight latch with compute gate
+* revmac_bitcell.spice -- 6T weight latch with driven compute plate
 * ----------------------------------------------------------------------------
-.subckt revmac_bitcell wl bl blb il bp vdd vss
+.subckt revmac_bitcell wl bl blb il bp vref vdd vss
 
 * ---------------------------------------------------------------- latch
 xup_q     q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u   $ weak pull-up for write margin at sf, long L cuts leakage
@@ -13,11 +13,11 @@ xdown_qb  qb q  vss vss sg13_lv_nmos w=0.3u  l=0.13u  $ as xdown_q
 xpass_q   bl  wl q  vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum device, beats xup_q on a write
 xpass_qb  blb wl qb vss sg13_lv_nmos w=0.15u l=0.13u  $ as xpass_q
 
-* ---------------------------------------------------------------- compute gate
-* With weight 0 the NMOS is all that leaks from the floating plate once il falls. It is
-* kept at minimum size, because in these models L 0.13 has a higher threshold than any
-* longer device (7x less leakage than L 0.3 at ff 85 C).
-xgate_n   il q  bp vss sg13_lv_nmos w=0.15u l=0.13u   $ minimum size, least leakage of a floating plate
-xgate_p   il qb bp vdd sg13_lv_pmos w=0.5u  l=0.3u    $ passes VREF at VSG 0.55 V, L 0.3 has the lowest VT at ss
+* ---------------------------------------------------------------- compute pair
+* The plate follows IL when q is high and is held at VREF when qb is high, so it never
+* floats. Both devices carry VREF with the source at VREF and the bulk at ground. L 0.3
+* gives the lowest threshold at ss -40 C, where L 0.13 would pass VREF 14x slower.
+xlink     il   q  bp vss sg13_lv_nmos w=0.15u l=0.3u  $ 6.4 uS at VGS 0.53 V, VSB 0.55 V at ss; plate within 1 mV in 29 ns
+xhold     vref qb bp vss sg13_lv_nmos w=0.15u l=0.3u  $ as xlink; holds off the 2.7 nA of xlink at ff 85 C to 37 uV
 
 .ends revmac_bitcell

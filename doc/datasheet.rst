@@ -7,10 +7,13 @@ Revmac datasheet
 Revmac is a charge-domain compute-in-memory column for IHP SG13G2. It gives a
 keyword-spotting engine a 16-input binary multiply-accumulate in one
 operation of eight CLK cycles, one microsecond at 8 MHz. Sixteen 8T bit cells
-hold the weights W. An input X = 1 switches the cap_cmim compute capacitor
-of its row from VREF to ground when the row holds W = 1, a folded-cascode
-charge amplifier integrates the charge, and a 5-bit SAR converts the output
-step. The result is CODE = popcount(X AND W) + 8.
+hold the weights W. Each is a 6T latch with two compute NMOS on the bottom
+plate of its cap_cmim compute capacitor: one links the plate to the row's
+input line IL when W = 1, the other holds it at VREF when W = 0, so no plate
+floats. An input X = 1 switches the compute capacitor of its row from VREF
+to ground when the row holds W = 1, a folded-cascode charge amplifier
+integrates the charge, and a 5-bit SAR converts the output step. The result
+is CODE = popcount(X AND W) + 8.
 
 The column runs from 1.08 V to 1.32 V and from -40 C to 85 C with sg13_lv
 transistors only. The compute capacitors and the SAR share the bench
@@ -96,8 +99,10 @@ sample count is given.
 Every figure comes from one run: ``bash .ci/run`` on a clean clone of
 commit 9cb4d85, 2026-12-26, which took 44 minutes of wall time on 8 cores
 and ended in SIGNOFF OPEN for ``signoff/revmac.toml`` and SIGNOFF PASS for
-``signoff/revmac_array.toml``. ``make sim BENCH=name CORNER=corner`` repeats
-one figure.
+``signoff/revmac_array.toml``. The two rows of the compute plates come
+instead from the ``signoff sim`` runs of the driven plates, which followed
+that run and are named in the design notes. ``make sim BENCH=name
+CORNER=corner`` repeats one figure.
 
 .. list-table::
    :header-rows: 1
@@ -264,13 +269,20 @@ one figure.
      - 0.236 V (ss)
      - schematic, extracted array
      - all five
-   * - OUT error from fifteen floating W = 0 plates (floating, own row)
+   * - OUT error from fifteen selected W = 0 rows (floating, own row)
      - 0.05 LSB
-     - 0.0555 LSB (ss)
-     - 0.0570 LSB
-     - 0.0873 LSB (ff), missed
+     - 0.0016 LSB (tt)
+     - 0.0016 LSB
+     - 0.0024 LSB (fs)
      - schematic, extracted array
      - all five
+   * - Distance of a compute plate from VREF, W = 1 at the next N sample and W = 0 at the P sample, mean plus 3 sigma (floating, own row, 20 samples)
+     - 1 mV
+     - 
+     - 
+     - 0.393 mV (ss)
+     - schematic, extracted array
+     - ss
    * - Word lines raised or weights changed at wake-up, logic as kit cells (leakage, own row)
      - 0
      - 
@@ -304,6 +316,8 @@ estimate from .noise was made.
 One operation takes eight CLK cycles. Cells with W = 1 hold their compute
 capacitor at VREF outside the compute phase, and their input line falls to
 ground in rows with X = 1, so OUT rises by one step for each counted row.
+Cells with W = 0 hold their compute capacitor at VREF throughout, so their
+input line moves no charge onto LINE.
 
 ======  ========  ============================================================
 Cycle   Phase     Action
@@ -435,7 +449,8 @@ and a write and a read of every row.
 The array ``revmac_array`` holds the 16 bit cells in a row beside a core of
 4 x 8 capacitor units: the 16 compute units and the 16 feedback units placed
 common-centroid, inside a ring of 28 dummies. The line runs on TopMetal1 over
-a grounded Metal5 plane, shielded from the input lines. The array covers
+a grounded Metal5 plane, shielded from the input lines. A VREF column line
+beside the bit lines feeds the hold devices of the cells. The array covers
 19355 um2 (revmac_array.area_um2). It passes the kit's DRC and LVS in
 ``signoff run signoff/revmac_array.toml``, and every bench that holds the
 array simulates its capacitance extraction. The other blocks are not drawn.

@@ -216,10 +216,11 @@ reading of the column as it stood at commit bf4bf13.
      - W = 0 plates float by the plan, so IL coupling and gate leakage move
        them (0.087 LSB at ff_1p32V_85C against 0.05).
      - high
-     - Not closed yet. The plan now holds a W = 0 plate at VREF through the
-       cell's second compute transistor.
-     - ``floating`` at every corner, row ``floating_plates``, open in the
-       pending list.
+     - A hold NMOS gated by qb ties a W = 0 plate to a VREF rail, and a link
+       NMOS gated by q passes IL when W = 1, both 0.15/0.3 um from a sweep at
+       VSB = 0.55 V (design notes, section 1.20).
+     - ``floating`` at every corner, row ``floating_plates``, and row
+       ``plate_hold`` over 20 samples at ss.
    * - U2
      - The settling window does not hold over mismatch at ss, because the
        IL ramps copy the bias unit in weak inversion.

@@ -36,7 +36,8 @@ figure, run on the working tree of the change that they describe.
 1.3 Floating W = 0 plates at the fast corner
    A W = 0 plate drifts through the leakage of its gate NMOS once IL falls.
    Fifteen such rows would take 0.15 LSB against a budget of 0.05 LSB. This
-   entry stayed open. Entry 1.14 gives three attempts to close it.
+   entry stayed open. Entry 1.14 gives three attempts to close it, and 1.20
+   the driven plate that closed it.
 
 1.4 Power-down clamp on LINE
    A clamp NMOS from LINE to ground in power-down leaked 4 nA at ff 85 C even
@@ -201,6 +202,108 @@ figure, run on the working tree of the change that they describe.
    threshold row, which judges the CDAC against VREF/16, so the mend
    belongs in the charge amplifier at ss once its cause is found. The model
    will take the thresholds and steps of these benches.
+
+1.20 Driven weight-0 plates
+   The bit cell no longer leaves a W = 0 plate floating (1.3, 1.14). Its
+   transmission gate gave way to two sg13_lv NMOS on the plate, so the cell
+   keeps eight transistors. The link device (IL to bp, gated by q) lets the
+   plate follow IL when W = 1, and the hold device (the array's VREF rail to
+   bp, gated by qb) holds it at VREF when W = 0. Both pass VREF with the
+   source at VREF and the bulk at ground, which at ss 1.08 V -40 C is VGS =
+   0.53 V with VSB = 0.55 V, a point the gm/ID tables miss. ``python3
+   tools/plate_sweep.py`` sizes both there and writes
+   ``tables/plate_sweep.csv``. It steps IL from ground to VREF into a 38 fF
+   plate (Cu and the extracted wiring of bp0) and reads the time to within 1
+   mV of VREF, the conductance at VREF and the leakage with the gate at ground
+   and VREF across.
+
+   The link candidates at W = 0.15 um are compared in the table below.
+
+   ======  ============  ============  ============  ==============
+   L (um)  ss g, settle  sf g, settle  ff g          ff off current
+   ======  ============  ============  ============  ==============
+   0.13    0.38 uS, 409  1.6 uS, 98    129 uS        0.35 nA
+   0.2     2.8 uS, 61    7.5 uS, 24    99 uS         1.14 nA
+   0.3     6.4 uS, 29    12.3 uS, 16   73 uS         2.66 nA
+   0.5     8.2 uS, 24    13.1 uS, 16   47 uS         4.51 nA
+   1.0     6.7 uS, 30    9.6 uS, 22    24 uS         5.14 nA
+   ======  ============  ============  ============  ==============
+
+   Settling times are in ns. The old gate size (0.15/0.13 um) passes VREF 14
+   times slower at ss than L = 0.3 um, and longer devices gain little at -40 C
+   while they leak more at ff. The link device is 0.15/0.3 um. It leaves 625
+   ns from the IL return to the next N sample against 29 ns, and over the 20
+   mismatch samples below the W = 1 plate stood at most 0.104 mV from VREF at
+   that sample, so no wider device was needed.
+
+   For the hold device the sweep ramps IL from VREF to ground in 60 ns beside
+   a W = 0 plate, through 0.146 fF of coupling and the off link device, and
+   reads the plate's distance from VREF at the P sample, 187.5 ns after the
+   ramp starts. The candidates are an NMOS gated by qb and a PMOS gated by q
+   with its well on VREF.
+
+   ===========  ==========  =============  ==========  ================
+   Device, L    ss g        ss error (mV)  ff g        ff error (mV)
+   ===========  ==========  =============  ==========  ================
+   NMOS 0.13    0.38 uS     0.59           129 uS      0.021
+   NMOS 0.3     6.4 uS      0.000          73 uS       0.037
+   PMOS 0.13    1.7 uS      0.001          40 uS       0.065
+   PMOS 0.3     4.1 uS      0.000          14 uS       0.187
+   ===========  ==========  =============  ==========  ================
+
+   Every hold device is 0.15 um wide, with L in um. The error at ff is the
+   link device's leakage into the grounded IL across the hold device. The hold
+   device is the NMOS of 0.15/0.3 um, because it has the most conductance at
+   ss, holds the plate five times closer than the PMOS of the same size at ff,
+   and needs no second n-well in the cell. Its off current at ff (2.66 nA,
+   against 0.24 pA for the PMOS) flows from VREF into a grounded W = 1 plate
+   and on through the link device into IL's pull-down, so it passes no charge
+   through Cu. The W = 1 plate stood 0.27 mV above ground at the P sample of
+   the floating bench at ff.
+
+   In the drawn cell the link device keeps a grounded Metal1 stripe between
+   its IL and plate stripes, which its 0.3 um gate leaves room for, and the
+   extracted IL-to-plate coupling fell from 0.146 fF to 1.4 aF. VREF runs on
+   the track between the bit lines and on a Metal3 column line with the port
+   vref. ``signoff run signoff/revmac_array.toml -j 2`` passed DRC, LVS and
+   row_step (0.0019 step), and ``make rules`` found no violation. The area is
+   still 19355 um2.
+
+   The floating bench now also prints how far the W = 1 plate is from VREF at
+   the N sample after each IL return (w1_return_mv) and how far every W = 0
+   plate is at the P sample after its IL falls (w0_coupled_mv), and the larger
+   as plate_hold_mv, which a row of the project's own holds within 1 mV at ss
+   over 20 samples. Every run below is ``signoff sim signoff/revmac.toml BENCH
+   --corner CORNER --samples 0 -j 1`` on the extracted array, except the
+   mismatch run (``--samples 20``).
+
+   ==============  =================  ==============  ================
+   Corner          float_error_lsb    w1_return_mv    w0_coupled_mv
+   ==============  =================  ==============  ================
+   tt_1p20V_27C    0.0016             0.0017          0.0004
+   ss_1p08V_m40C   0.0024             0.0421          0.0057
+   ff_1p32V_85C    0.0021             0.0179          0.0367
+   sf_1p08V_m40C   0.0018             0.0049          0.0003
+   fs_1p08V_85C    0.0024             0.0101          0.0279
+   ==============  =================  ==============  ================
+
+   The floating error at ff was 0.087 LSB before. Over 20 samples at ss,
+   plate_hold_mv reads 0.393 mV at the mean plus 3 sigma, and 0.496 mV at
+   worst (sample 15). In that sample LINE still rose at about 60 mV/us 35 ns
+   before the P sample, because of a slow IL ramp (design review U2), and the
+   displacement current through Cu across a hold device weakened by mismatch
+   (about 1.6 uS) lifted row 4's plate. At ss without mismatch a W = 1 plate
+   is within 1 mV of ground 108 ns after IL starts to fall and within 1 mV of
+   VREF 112 ns after IL starts to rise, 11 ns behind IL itself (the floating
+   deck run again with IL saved).
+
+   The transfer bench gave an INL of 0.0092 step, a full scale of 0.5485 V,
+   LINE at 0.154 V or more and OUT from 0.234 V to 0.838 V at ss_1p08V_m40C,
+   and 0.0077 step, 0.5482 V, 0.122 V and 0.221 V to 0.878 V at ff_1p32V_85C.
+   The standby bench at tt_1p20V_27C read its 20 bits with no error, and the
+   loopgain bench at sf_1p08V_m40C gave a phase margin of 75.7 degrees. The
+   row floating_plates has left ``signoff/pending`` and lost its out_of_reach
+   list. The three attempts stay in ``doc/attempts`` as its history.
 
 2 Benches and tools
 -------------------

@@ -10,8 +10,8 @@ DEVICES = {
     "cmim_unit":   ("cmim",   {"w": "3.3u",  "l": "3.3u"}),
     "nmos_access": ("nmos",   {"w": "0.15u", "l": "0.13u", "ng": "1"}),
     "nmos_down":   ("nmos",   {"w": "0.3u",  "l": "0.13u", "ng": "1"}),
+    "nmos_plate":  ("nmos",   {"w": "0.15u", "l": "0.3u",  "ng": "1"}),
     "pmos_up":     ("pmos",   {"w": "0.15u", "l": "0.3u",  "ng": "1"}),
-    "pmos_gate":   ("pmos",   {"w": "0.5u",  "l": "0.3u",  "ng": "1"}),
 }
 
 pya.Technology.technology_by_name("sg13g2")

@@ -78,37 +78,36 @@ DEVICES = [
     ("down_qb",  "nmos_down",   2.0,  "vss",  "q",  "qb"),
     ("pass_q",   "nmos_access", 4.0,  "bl",   "wl", "q"),
     ("pass_qb",  "nmos_access", 6.0,  "blb",  "wl", "qb"),
-    ("gate_n",   "nmos_access", 8.0,  "il",   "q",  "bp"),
-    ("up_q",     "pmos_up",     11.5, "vdd",  "qb", "q"),
-    ("up_qb",    "pmos_up",     13.5, "vdd",  "q",  "qb"),
-    ("gate_p",   "pmos_gate",   15.5, "il",   "qb", "bp"),
+    ("link",     "nmos_plate",  8.0,  "il",   "q",  "bp"),
+    ("hold",     "nmos_plate",  10.0, "bp",   "qb", "vref"),
+    ("up_q",     "pmos_up",     13.5, "vdd",  "qb", "q"),
+    ("up_qb",    "pmos_up",     15.5, "vdd",  "q",  "qb"),
 ]
 TERMINALS = {
     # device       source  poly          drain
     "nmos_access": (0.15, (0.37, 0.50), 0.72),
     "nmos_down":   (0.15, (0.34, 0.47), 0.66),
+    "nmos_plate":  (0.15, (0.37, 0.67), 0.89),
     "pmos_up":     (0.15, (0.37, 0.67), 0.89),
-    "pmos_gate":   (0.15, (0.34, 0.64), 0.83),
 }
 # Tracks above the row, from the row up. The input line and the bottom plate sit apart
-# with ground between, because a floating plate (weight 0) picks up any coupling from
-# its input line and passes it to the line. One track is left empty between the bit lines.
+# with ground between, and the VREF rail of the hold devices runs between the bit lines.
 UPPER = [("bp", "bp"), ("vss", "vss"), ("il", "il"), ("vdd", "vdd"), ("q", "q"),
-         ("qb", "qb"), ("bl", "bl"), ("spare", None), ("blb", "blb")]
+         ("qb", "qb"), ("bl", "bl"), ("vref", "vref"), ("blb", "blb")]
 LOWER = ["wl", "q", "qb"]
-COLUMN_LINES = {"bl": -6.0, "vdd": -5.0, "blb": -4.0, "vss": -3.0}
+COLUMN_LINES = {"vref": -7.0, "bl": -6.0, "vdd": -5.0, "blb": -4.0, "vss": -3.0}
 JUMPERS = {"q": 19.5, "qb": 20.5}
 CELL_LEFT, CELL_RIGHT, PORT_END = -6.5, 21.0, -8.0
 PTAP_X, NTAP_X, TAP = -1.5, 17.3, 0.5
+WELL_X = (12.9, 18.6)
 REACH = {"il": (PORT_END, None), "bp": (None, CELL_RIGHT), "vss": (None, CELL_RIGHT),
          "wl": (PORT_END, None)}
 
-# A grounded Metal1 stripe runs over the poly of the compute PMOS, between its IL and
-# bottom-plate stripes, up to the ground track, to cut the coupling of IL into a floating
-# plate. The PMOS drain pad moves right to keep 0.18 um to it. The NMOS's stripes stand
-# too close for one.
-SHIELDS      = {"gate_p": 0.41}
-PAD_SHIFT    = {"gate_p": 0.08}
+# A grounded Metal1 stripe runs over the poly of the link device, between its IL and
+# bottom-plate stripes, up to the ground track, to cut the coupling of IL into the plate.
+# The drain pad moves right to keep 0.18 um to it.
+SHIELDS      = {"link": 0.41}
+PAD_SHIFT    = {"link": 0.02}
 SHIELD_WIDTH = 0.16
 
 
@@ -157,7 +156,7 @@ def draw_bitcell(library, folder):
     box(cell, ACTIV, PTAP_X, 0, PTAP_X + TAP, TAP)
     box(cell, PSD, PTAP_X - 0.1, -0.1, PTAP_X + TAP + 0.1, TAP + 0.1)
     box(cell, ACTIV, NTAP_X, 0, NTAP_X + TAP, TAP)
-    box(cell, NWELL, 10.9, -0.65, 18.6, 1.15)
+    box(cell, NWELL, WELL_X[0], -0.65, WELL_X[1], 1.15)
     for tap_x, net in ((PTAP_X, "vss"), (NTAP_X, "vdd")):
         center = tap_x + TAP / 2
         box(cell, CONT, center - 0.08, TAP / 2 - 0.08, center + 0.08, TAP / 2 + 0.08)

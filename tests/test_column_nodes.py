@@ -5,11 +5,11 @@ import pytest
 
 from revmac import column
 
-SCHEMATIC = """.subckt revmac_array il0 line out vdd vss
-xc0 wl0 bl blb il0 bp0 vdd vss revmac_bitcell
+SCHEMATIC = """.subckt revmac_array il0 line out vref vdd vss
+xc0 wl0 bl blb il0 bp0 vref vdd vss revmac_bitcell
 .ends revmac_array
 """
-EXTRACTED = """.subckt revmac_array il0 line out vdd vss
+EXTRACTED = """.subckt revmac_array il0 line out vref vdd vss
 X1 xc0_q wl0 bl vss sg13_lv_nmos w=0.15u l=0.13u
 X75 xc0_qb xc0_q vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends
