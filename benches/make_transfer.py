@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# make_transfer.py -- writes the transfer and floating-plate benches
+# make_transfer.py -- writes the transfer, floating and settling benches
 # ----------------------------------------------------------------------------
 import pathlib
 
@@ -16,6 +16,7 @@ N_SAMPLE_NS = 125.0
 INPUT_FALL_NS = 187.5
 P_SAMPLE_NS = 375.0
 INPUT_RETURN_NS = 500.0
+HOLD_NS = 500.0
 
 
 def pwl(edges, level=0):
@@ -31,7 +32,7 @@ def bus(name):
     return " ".join(f"{name}{row}" for row in range(ROWS))
 
 
-def core(inputs, weights):
+def core(inputs, weights, return_ns=INPUT_RETURN_NS):
     """Controls, column core and weights for one operation per entry of inputs."""
     reset_edges = []
     select_edges = {row: [] for row in range(ROWS)}
@@ -41,7 +42,7 @@ def core(inputs, weights):
         for row in range(ROWS):
             if word >> row & 1:
                 select_edges[row] += [(begin + INPUT_FALL_NS, 1),
-                                      (begin + INPUT_RETURN_NS, 0)]
+                                      (begin + return_ns, 0)]
 
     lines = [
         "* ---------------------------------------------------------------- supplies",
@@ -190,10 +191,63 @@ def floating():
     return lines
 
 
+def settling():
+    # The inputs stay selected past the P sample, so OUT there is the value that
+    # the sample aims at. Runs through the same core as the transfer bench.
+    sample = START_NS + P_SAMPLE_NS
+    held = sample + HOLD_NS
+    stop = held + 25.0
+    fall = START_NS + INPUT_FALL_NS
+    lines = [
+        "revmac settling: OUT at the P sample against OUT with the inputs held longer",
+        "* ----------------------------------------------------------------------------",
+        "* settling.sp -- compute-phase settling of OUT at level 16",
+        "* ----------------------------------------------------------------------------",
+        "* Written by benches/make_transfer.py. One operation at level 16 with every",
+        f"* weight 1, the inputs held {HOLD_NS:g} ns past the P sample.",
+        "",
+    ] + core([(1 << ROWS) - 1], (1 << ROWS) - 1, return_ns=P_SAMPLE_NS + HOLD_NS + 25.0) + [
+        "",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        f"save v(out) v(vref) {' '.join(f'v(il{row})' for row in range(ROWS))}",
+        f"tran 1n {stop:.0f}n 0 2n uic",
+        "",
+        "* OUT at the P sample and after the hold",
+        f"meas tran vref_mean avg v(vref) from={START_NS:.0f}n to={START_NS + 100:.0f}n",
+        f"meas tran out_sample find v(out) at={sample:.0f}n",
+        f"meas tran out_before find v(out) at={sample - 10:.0f}n",
+        f"meas tran out_held find v(out) at={held:.0f}n",
+        "let lsb = vref_mean/16",
+        "let settle_error_lsb = (out_held - out_sample)/lsb",
+        "let late_rise_mv = 1000*(out_sample - out_before)",
+        "",
+        "* input-line ramps, selection to 50 mV",
+        f"let ramp_ns = vector({ROWS})",
+    ]
+    for row in range(ROWS):
+        lines += [f"meas tran fall{row} when v(il{row})=0.05 fall=1 from={fall:g}n",
+                  f"let ramp_ns[{row}] = 1e9*fall{row} - {fall:g}"]
+    lines += [
+        "let slowest_ramp_ns = vecmax(ramp_ns)",
+        "let fastest_ramp_ns = vecmin(ramp_ns)",
+        'echo "settle_error_lsb = $&settle_error_lsb"',
+        'echo "late_rise_mv = $&late_rise_mv"',
+        'echo "slowest_ramp_ns = $&slowest_ramp_ns"',
+        'echo "fastest_ramp_ns = $&fastest_ramp_ns"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return lines
+
+
 def main():
     here = pathlib.Path(__file__).parent
     (here / "transfer.sp").write_text("\n".join(transfer()))
     (here / "floating.sp").write_text("\n".join(floating()))
+    (here / "settling.sp").write_text("\n".join(settling()))
 
 
 if __name__ == "__main__":

@@ -8,11 +8,11 @@ xmi1 pdb  pd   vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ minimum, static inp
 xmi2 pdb  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 
 * ---------------------------------------------------------------- constant-gm core
-xmn1 vbn  vbn  vss  vss  sg13_lv_nmos w=1u    l=2u ng=1   $ 0.45 uA unit of every NMOS mirror, L of the OTA sinks
-xmn2 pb   vbn  deg  vss  sg13_lv_nmos w=4u    l=2u ng=4   $ K = 4
-xmp1 vbn  pb   vdd  vdd  sg13_lv_pmos w=1u    l=1u ng=1   $ 0.45 uA unit of every PMOS mirror
-xmp2 pb   pb   vdd  vdd  sg13_lv_pmos w=1u    l=1u ng=1   $ matched to xmp1
-xrc  deg  vss  vss  rppd w=0.5u l=260u b=0              $ sets gm of xmn1, rppd for its low temperature drift
+xmn1 vbn  vbn  vss  vss  sg13_lv_nmos w=2u    l=2u ng=2   $ 0.9 uA, each 1 um finger is the 0.45 uA unit of every NMOS mirror
+xmn2 pb   vbn  deg  vss  sg13_lv_nmos w=32u   l=2u ng=32  $ K = 16 halves the current's pull from core mismatch
+xmp1 vbn  pb   vdd  vdd  sg13_lv_pmos w=4u    l=2u ng=2   $ 8 um2, the core pair whose mismatch moved the current most
+xmp2 pb   pb   vdd  vdd  sg13_lv_pmos w=4u    l=2u ng=2   $ matched to xmp1
+xrc  deg  vss  vss  rppd w=0.5u l=200u b=0              $ sets gm of xmn1, unit current as before; rppd for its low drift
 
 * ---------------------------------------------------------------- start-up leg
 xms1 ksrc pd   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 $ off in power-down
@@ -31,7 +31,7 @@ xmno ibias vbn vss  vss  sg13_lv_nmos w=0.85u l=2u ng=1   $ 0.55 uA into the OTA
 * ---------------------------------------------------------------- nmos cascode gate
 * Self-cascode: xmcb runs in triode below xmca, so the fold nodes of the OTA sit a few
 * thermal voltages above ground at every corner.
-xmcs vcn  pb   vdd  vdd  sg13_lv_pmos w=0.5u  l=1u ng=1   $ 0.25 uA
+xmcs vcn  pb   vdd  vdd  sg13_lv_pmos w=1u    l=2u ng=1   $ 0.22 uA, L of the core PMOS
 xmca vcn  vcn  vfold vss  sg13_lv_nmos w=0.2u  l=0.5u ng=1   $ current density of the OTA cascodes
 xmcb vfold vcn vss  vss  sg13_lv_nmos w=0.15u l=5u   ng=1  $ long, 0.13 V across it at 27 C, PTAT
 
@@ -50,7 +50,7 @@ xrb  vcm   divlow vss rhigh w=0.5u l=185u b=0
 xmsw divlow pdb vss vss  sg13_lv_nmos w=1u    l=0.13u ng=1 $ opens the string in power-down
 
 * ---------------------------------------------------------------- vcmp buffer
-xmbt btail pb  vdd  vdd  sg13_lv_pmos w=3u    l=1u ng=3   $ 1.5 uA, recovers from the CDAC P kick in about 60 ns
+xmbt btail pb  vdd  vdd  sg13_lv_pmos w=6u    l=2u ng=3   $ 1.35 uA, recovers from the CDAC P kick in about 60 ns
 xmba bdio cmpref btail btail sg13_lv_pmos w=4u l=0.5u ng=1 $ gm/ID 20
 xmbb vcmp vcmp btail btail sg13_lv_pmos w=4u  l=0.5u ng=1 $ matched to xmba
 xmbc bdio bdio vss  vss  sg13_lv_nmos w=1u    l=1u ng=1   $ mirror load

@@ -11,12 +11,12 @@
 * ---------------------------------------------------------------- input line drivers
 * Each IL falls as a current ramp that the OTA can follow, because a hard edge threw
 * LINE below ground and OUT towards VDD. The ramp current is a copy of the bias unit
-* (xmn1 of revmac_bias), so it follows the OTA's own slew current over corners, and it
-* stops in power-down with the bias. The switches sit at IL and the current devices at
-* the rails, so the current devices keep their gate-source voltage and inject no
-* channel charge into IL. IL rises from xilup at VSG = VREF, which also holds IL at
-* VREF when idle. The PMOS wells sit on VREF, because a well at VDD would lift the
-* threshold above that drive at ss.
+* (one 1 um finger of xmn1 in revmac_bias), so it follows the OTA's own slew current
+* over corners, and it stops in power-down with the bias. The switches sit at IL and
+* the current devices at the rails, so the current devices keep their gate-source
+* voltage and inject no channel charge into IL. IL rises from xilup at VSG = VREF,
+* which also holds IL at VREF when idle. The PMOS wells sit on VREF, because a well at
+* VDD would lift the threshold above that drive at ss.
 xilsw0   il0   sel0   ilp0   vref sg13_lv_pmos w=0.5u l=0.3u  $ L 0.3 has the lowest VT at ss
 xilup0   ilp0   vss    vref   vref sg13_lv_pmos w=0.5u l=0.3u  $ plate within 1 mV of VREF 140 ns after release at ss -40 C
 xildn0   il0   sel0   ilm0   vss  sg13_lv_nmos w=0.15u l=0.13u

@@ -397,6 +397,50 @@ figure, run on the working tree of the change that they describe.
    TRIM 11 from a window of 8 to 14. The old run's window of sample 20 was
    not kept.
 
+2.14 Settling over mismatch set by the bias core
+   The settling bench (level 16, every weight 1, OUT at the P sample
+   against OUT with the inputs held 500 ns longer) gave a mean plus
+   3 sigma of 0.755 LSB over 20 samples at ss_1p08V_m40C on commit 2487bdc,
+   0.92 LSB at sample 4, whose ramps took 89 to 159 ns. The fastest ramp of
+   each sample ranged from 35 to 89 ns, so most of the spread moved every
+   ramp, and the OTA with them, at once. Runs with the mismatch of single
+   devices switched off (mm_ok = 0, diagnosis only) found the cause in the
+   constant-gm core, where an offset between the pairs moves the unit
+   current. Each line below is one 20-sample run at ss_1p08V_m40C with
+   ``signoff sim signoff/revmac.toml settling --samples 20``.
+
+   ==============================================  ==================  =========
+   Core                                            Mean plus 3 sigma   Largest
+   ==============================================  ==================  =========
+   K = 4, xmp 1/1 um, xmn1 1/2 um (2487bdc)        0.755 LSB           0.920
+   same, no mismatch in the core (diagnosis)       0.034 LSB           0.030
+   same, no mismatch in xmp1 and xmp2 (diagnosis)  0.169 LSB           0.187
+   same, no mismatch in xmn1 and xmn2 (diagnosis)  0.097 LSB           0.084
+   K = 16, xmp 4/4 um, rppd 420 um                 0.051 LSB           0.059
+   same, no mismatch in xmn1 and xmn2 (diagnosis)  0.007 LSB           0.003
+   K = 16, xmn1 2/2 um in two fingers, xmp 8/4 um  0.006 LSB           0.004
+   K = 16, xmn1 2/2 um, xmp 4/2 um, rppd 200 um    0.015 LSB           0.011
+   ==============================================  ==================  =========
+
+   A larger K halves the pull of both offsets on the current, because the
+   core sets I R near n UT ln K. xmn1 now carries 0.9 uA in two 1 um
+   fingers, each still the 0.45 uA unit that the NMOS mirrors copy, and
+   the PMOS pair doubles its current at L = 2 um. The PMOS mirrors on pb
+   (xmcs, xmbt) moved to the core's L of 2 um with the same ratios. With
+   xmp at L = 4 um the start-up took 0.43 us at ss, because of the
+   gate area on pb. The last line is kept: its rppd of 200 um puts the
+   nominal ramps within 2 percent of the old core at the five corners
+   (50.3 ns against 51.2 ns for the fastest row at ss), so LINE, OUT and
+   the OTA see the old currents. The core costs 0.9 uA more, about 1.1 uW
+   at typical. The start-up bench gives 0.212 us at ss (0.288 us before);
+   the transfer bench gives INL 0.0069 step and full scale 0.549 V at ss,
+   LINE at least 0.121 V (fs), and the loopgain bench 74.9 degrees at sf.
+
+   The other mends were not needed. Strong-inversion ramp mirrors would
+   have cut only the spread between rows, which is the smaller part, and
+   a longer window or more OTA current leave the core's pull on every
+   ramp in place.
+
 3 Layout
 --------
 
