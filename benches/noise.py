@@ -2,28 +2,21 @@
 # ----------------------------------------------------------------------------
 # noise.py -- column noise at the decision, from .noise
 # ----------------------------------------------------------------------------
-"""Prints the noise of the column at the comparator's decision in LSB rms, an
-estimate from .noise and from the comparator's transient operating point,
-because ngspice has no periodic noise analysis and its devices are silent in
-transient.
+"""An estimate from .noise and from the comparator's transient operating
+point, because ngspice has no periodic noise analysis and its devices are
+silent in transient.
 
-The comparator sees the difference of two samples of OUT taken 250 ns apart
-(CDAC N at the start of cycle 1, CDAC P at the end of cycle 2), each stored
-as the charge between OUT and the top plate at VCMP. In volts of OUT that is
-x = v(out) - v(vtp) / g, where g is the share of the top plate's capacitance
-that samples OUT. Three .noise runs of the compute phase (v(out), v(vtp) and
-v(out, vtp)) give the density of x with the correlation of VCM and VCMP,
-which share the reference divider, and the weight 4 sin^2(pi f T) gives the
-variance of the difference. The comparator's pair is integrated over its
-window in a transient at the close decision of level 0.
+Each CDAC side stores the charge between OUT and its top plate, so in volts of
+OUT a sample is x = v(out) - v(vtp) / g, where g is the share of the top
+plate's capacitance that samples OUT. v(out), v(vtp) and v(out, vtp) from one
+operating point give the density of x with the correlation of VCM and VCMP,
+which share the reference divider. The N and P samples are 250 ns apart.
 """
 import math
 import os
-import re
 import pathlib
+import re
 import sys
-
-import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from revmac import noise, spice  # noqa: E402
@@ -216,6 +209,8 @@ def comparator_deck(header, netlist):
 * level 0, 0.5 LSB from its threshold, at the highest input common mode.
 xota    line out vcm vdd 0 ibias vdd 0 vbn vcn vcp vfold revmac_ota
 {array()}
+* The operating point came out as nan at ss without a path from every node.
+.option rshunt=1e12
 xrow    {' '.join(['0'] * ROWS)} {' '.join(['0'] * ROWS)} 0 0 vdd 0 bl blb
 +       {bus('il')} {bus('wl')} rdata vref vbn vdd 0 revmac_rowdrv
 

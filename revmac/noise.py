@@ -135,11 +135,11 @@ def weighted_difference(psd_a, psd_b, psd_ab, gain):
         raise NoiseError(f"gain {gain} must be positive")
     psd_a, psd_b, psd_ab = (np.asarray(value, float) for value in (psd_a, psd_b, psd_ab))
     cross = (psd_a + psd_b - psd_ab) / 2
-    result = psd_a + psd_b / gain ** 2 - 2 * cross / gain
-    # rounding of three separate runs only
-    scale = psd_a + psd_b / gain ** 2
-    if np.any(result < -1e-6 * scale):
+    # rounding of three separate runs only, else no single set of sources
+    bound = np.sqrt(psd_a * psd_b)
+    if np.any(np.abs(cross) > bound * (1 + 1e-4) + 1e-40):
         raise NoiseError("the three spectra are not of one operating point")
+    result = psd_a + psd_b / gain ** 2 - 2 * cross / gain
     return np.maximum(result, 0)
 
 
@@ -217,8 +217,9 @@ def comparator_variance(time, gm_p, gm_n, sid_p, sid_n, start, end):
     inside = (time >= start) & (time <= end)
     if inside.sum() < 3:
         raise NoiseError("fewer than three points in the integration window")
-    grid = time[inside]
-    values = [np.asarray(value, float)[inside] for value in (gm_p, gm_n, sid_p, sid_n)]
+    grid = np.concatenate(([start], time[inside], [end]))
+    values = [np.interp(grid, time, np.asarray(value, float))
+              for value in (gm_p, gm_n, sid_p, sid_n)]
     if any(np.any(value < 0) for value in values[2:]):
         raise NoiseError("a negative noise density")
     gain = np.trapezoid((values[0] + values[1]) / 2, grid)
