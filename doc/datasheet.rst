@@ -294,9 +294,8 @@ one figure.
      - 
 
 The threshold error comes from the threshold deck, which runs inside the
-model bench. Noise is not given: ngspice has no
-periodic noise analysis and its devices are silent in transient, and no
-estimate from .noise was made.
+model bench. The noise at the decision is given in section 12, from runs of
+its own.
 
 6 Timing of one operation
 -------------------------
@@ -444,7 +443,70 @@ array simulates its capacitance extraction. The other blocks are not drawn.
 
    The drawn array (``make layout``).
 
-12 Open items
+12 Noise
+--------
+
+The noise at the decision is an estimate from .noise and from the
+comparator's transient operating point, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The comparator compares two
+samples of OUT taken 250 ns apart, so noise far below 4 MHz cancels and
+white noise counts twice. The noise bench (``benches/noise.py``) gives three
+parts, all referred to OUT and divided by one LSB (VREF/16):
+
+* Amplifier and references. Three .noise runs of the compute phase, with the
+  reset switch open, the row drivers holding IL, the extracted array and
+  CDAC P tracking, give the densities of OUT, of CDAC P's top plate and of
+  their difference from 1 kHz to 10 GHz. A sample is x = v(out) - v(vtp)/g,
+  where g is the share of the top plate's capacitance that samples OUT, so
+  the noise of VCM and VCMP, which share the reference divider, is taken with
+  its correlation. The density of x is weighted by 4 sin^2(pi f T) with
+  T = 250 ns and integrated. The contributions of CDAC P's switches are
+  taken out, because the next part counts them. The worst of three cases is
+  used: all weights 0 at level 0, all weights 1 at level 0 and at level 16.
+* kT/C of the two samples. Each top plate's capacitance C is found from its
+  impedance at 1 MHz with the CDAC holding, and g from its response to VREF
+  when the DAC code changes from all zeros to all ones. One sample adds
+  kT/(g^2 C) in OUT. The switches' own share in .noise, which runs past
+  10 GHz, is printed beside it as a check and must lie within a factor of 2.
+* Comparator. A transient of the close decision of level 0 (OUT held at VCM
+  by the reset, code 8, 0.5 LSB from its threshold) saves gm and the model's
+  drain noise density of both input devices. They are integrated from the
+  release of the reset to the top of the losing output, where the latch
+  takes over, and the input-referred variance is half the summed densities
+  over that window divided by the square of the integrated gm. It is
+  referred to OUT by g. The latch devices, the tail and the noise during
+  regeneration are left out.
+
+The parts add by root sum square. The table below gives them at every
+corner. The last column is the probability that a level at its bin centre
+reads wrong, 2 Q(0.5/sigma).
+
+=============  =========  ======  ==========  ======  =====  ===========
+Corner         Amplifier  kT/C    Comparator  Total   Limit  Wrong level
+=============  =========  ======  ==========  ======  =====  ===========
+tt_1p20V_27C   0.0326     0.0120  0.0254      0.0430  0.027  3e-31
+ss_1p08V_m40C  0.0273     0.0101  0.0181      0.0342  0.027  3e-48
+ff_1p32V_85C   0.0375     0.0139  0.0329      0.0518  0.027  5e-22
+sf_1p08V_m40C  0.0281     0.0106  0.0198      0.0360  0.027  8e-44
+fs_1p08V_85C   0.0359     0.0131  0.0294      0.0483  0.027  4e-25
+=============  =========  ======  ==========  ======  =====  ===========
+
+The parts, the total and the limit are in LSB rms. The row ``noise`` of
+``signoff/revmac.toml`` holds the total within 0.027 LSB rms, which is the
+0.08 LSB at 3 sigma of the error budget (Revmac column architecture,
+section 5 Budgets), and is missed at every corner. The largest part is the amplifier's. OUT alone,
+without the top plates, reads 0.0295 to 0.0356 LSB. The comparator's input
+pair integrates its weak tail current for 1.5 to 4.3 ns and gives 370 to
+660 uV at its input. A level reads wrong with a probability below 1e-21
+at every corner, so the miss costs no code, but it takes
+0.16 LSB at 3 sigma out of the error budget where 0.08 LSB was planned.
+
+The figures come from ``signoff sim signoff/revmac.toml noise --corner
+CORNER --samples 0 -j 1`` at commit 2dc8718, one corner at a time, on the
+schematic with the array extracted. A run takes 25 to 42 s of wall time.
+No mismatch samples were run, and the whole sign-off was not run.
+
+13 Open items
 -------------
 
 Rows that are not met stand in ``signoff/pending`` with their best figure and

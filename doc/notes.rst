@@ -941,3 +941,57 @@ change that added the model, with ``signoff sim signoff/revmac.toml BENCH
    runs it once more at tt. In the CI run of commit 1ca3e77 the model bench
    took 33.4 worker minutes over the five corners, and the three planted
    faults of ``signoff/revmac.toml`` 361 s of wall time side by side.
+
+6 Noise
+-------
+
+The runs of this section were made on the working tree of the change that
+added the noise bench, with ``signoff sim signoff/revmac.toml noise --corner
+CORNER --samples 0 -j 1`` unless another command is named. The figures of
+the datasheet's noise section come from commit 2dc8718.
+
+6.1 Latches halfway at the operating point
+   Holding all sixteen weights at 1 through the write driver, with every
+   word line on, left every latch at 0.32 V (q) and 0.55 V (qb) at tt,
+   with 150 uA drawn from VDD, so the cases of weights 0 and 1 gave the same
+   noise (0.0315 LSB of OUT). A nodeset of the latch nodes alone was lost in
+   gmin stepping, with plain Newton iterations, with source stepping and
+   with noopiter. The bench now runs 20 ns of transient from the latch
+   states with the word lines off, writes its last point with ``wrnodev``,
+   and starts the .noise deck from that point as a nodeset of every node.
+   Newton then converges at once, and the bench fails unless every latch
+   lies within 0.1 V of its rail. The loop-gain bench holds its weights
+   through the write driver as the first noise deck did, which was not
+   checked here.
+
+6.2 Switch noise at the top plate
+   The density of VCMP itself stayed at 5.6 to 7.5 nV/sqrt(Hz) from 1 to
+   10 GHz,
+   because with CDAC P tracking the top switch's noise appears on the
+   buffer's output, so VCMP cannot stand for the sampled top plate. The
+   top plate was used instead, and then the offset capacitor's pull-down,
+   the transmission gates and the top switch of CDAC P still held 11
+   percent of the weighted noise in the decade below 10 GHz at tt. Their
+   contributions are taken out of the sweep and counted as kT/C of the top
+   plates. Their own weighted share up to 10 GHz reads 0.0133 LSB at tt,
+   against 0.0120 LSB of kT/C from the capacitances. What remains holds 1
+   to 2.4 percent of the weighted noise in the last decade, within the
+   bench's limit of 5 percent.
+
+6.3 Comparator transient at the slow corner
+   The transient of the comparator's decision stopped at ss with
+   "timestep too small" and every node at nan at its first point. A path
+   of 1 Tohm from every node (``rshunt``) mended it. noopiter did not.
+
+6.4 Kit resistors in .noise
+   The kit's rhigh and rppd (r3_cmc) give 4kTR within 0.1 percent in
+   .noise at 27 C, for the resistance that the current probe sees (65.1
+   and 10.3 kohm for 20 um), in ``tests/test_noise.py``. ngspice's
+   ``noisy=0`` makes the level leg of the compute deck silent, and
+   ``rshunt`` adds no noise, both checked in short decks by hand.
+
+6.5 Cost of the noise bench
+   A run took 25 s (fs), 30 s (ff), 32 s (sf), 34 s (tt) and 42 s (ss) of
+   wall time under ``/usr/bin/time``, one corner at a time, while other
+   work ran on the machine. The nine .noise runs with the contribution of
+   every device take most of it.

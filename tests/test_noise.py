@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from revmac import noise
+from revmac import noise, spice
 from revmac.noise import NoiseError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -175,3 +175,21 @@ def test_error_probability():
 @pytest.mark.parametrize("cases", [{"a": 0.02, "b": 0.03}, {"b": 0.03, "a": 0.02}])
 def test_worst_in_both_orders(cases):
     assert noise.worst(cases) == ("b", 0.03)
+
+
+# ---------------------------------------------------------------- kit resistors
+@pytest.mark.parametrize("name", ["high", "ppd"])
+def test_poly_resistor_makes_thermal_noise(tmp_path, name):
+    # onoise / inoise is the resistance that the current probe sees
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    text = (CASES / "noise_resistors.sp").read_text().replace("PDK", str(spice.PDK))
+    deck = spice.prepare(text, tmp_path, "noise_resistors")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    _, (output, referred) = noise.read_table(tmp_path / f"{name}.txt",
+                                             ["onoise_spectrum", "inoise_spectrum"])
+    resistance = output / referred
+    assert np.all(resistance > 1e3)
+    assert output ** 2 == pytest.approx(4 * KT * resistance, rel=0.05)
