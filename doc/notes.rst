@@ -1142,3 +1142,23 @@ the datasheet's noise section come from commit 2dc8718.
    wall time under ``/usr/bin/time``, one corner at a time, while other
    work ran on the machine. The nine .noise runs with the contribution of
    every device take most of it.
+
+6.6 Noise against its budget, three attempts
+   The noise row misses at every corner: 0.0430 (tt), 0.0342 (ss), 0.0516
+   (ff), 0.0360 (sf) and 0.0483 LSB (fs) on commit 2dc8718, against 0.027
+   LSB. Each part alone takes a large share of the budget at ff: the kT/C
+   of the two top-plate samples 0.014 LSB, the charge amplifier with the
+   VCMP buffer 0.037 LSB and the comparator 0.033 LSB. A breakdown of the
+   compute-phase .noise at ff with the sampling weight put 45 percent of
+   OUT's noise in the reference divider, 47 percent in the OTA (input pair
+   28, folding sinks 24, PMOS mirror 18, gain boost 13 percent of that
+   share), and 55 percent of the top plate's noise in the VCMP buffer.
+   The three attempts (doc/attempts/noise_1.rst to noise_3.rst) each cut
+   one part and broke another row's margin: filtering the divider left VCM
+   settling for microseconds after the supply comes up, filtering VCMP moved
+   it at the P sample with the level, and slowing the comparator's
+   integration left it undecided at ss within its half cycle. None was
+   kept. Halving the rms noise of the OTA and of the VCMP buffer at a fixed
+   load needs about four times their current, about 45 uW more at typical
+   for the OTA alone, beyond the 50 uW of active_power. The row stays in
+   signoff/pending with its best figure.
