@@ -102,7 +102,7 @@ sim: all
 .PHONY: crossings
 
 CROSSINGS       := ss_1p32V_m40C,ff_1p08V_85C,ff_1p08V_m40C,ss_1p08V_m40C_passive_bcs,ff_1p32V_85C_passive_wcs
-CROSS_BENCHES   := transfer floating loopgain startup offset model column_b
+CROSS_BENCHES   := transfer floating settling loopgain noise startup offset model column_b
 
 crossings: cosim logic
 	signoff sim crossings/revmac_crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) \

@@ -225,8 +225,12 @@ reading of the column as it stood at commit bf4bf13.
      - The settling window does not hold over mismatch at ss, because the
        IL ramps copy the bias unit in weak inversion.
      - high
-     - Not closed yet (design notes, section 2.13).
-     - Stretch row ``decode_mismatch``, open in the pending list.
+     - Runs with the mismatch of single devices switched off found most of
+       the spread in the constant-gm core, whose offsets moved every ramp
+       and the OTA at once. The core now runs at K = 16 with larger pairs
+       (design notes, section 2.14).
+     - ``settling`` over 20 samples at ss, row ``settling`` (0.05 LSB,
+       mean plus 3 sigma), and the stretch row ``decode_mismatch``.
    * - U3
      - The whole-column runs stepped through the levels in rising order, so
        a code that depends on the operation before could not show.
@@ -244,8 +248,10 @@ reading of the column as it stood at commit bf4bf13.
    * - U5
      - Noise is not stated.
      - medium
-     - Not closed yet.
-     - None yet.
+     - The ``noise`` bench states it at every corner from .noise, kT/C and
+       the comparator's pair (datasheet, section 12). It misses its 0.027
+       LSB rms after three attempts (design notes, section 6.6).
+     - ``noise`` at every corner, row ``noise``, open in the pending list.
    * - U6
      - The sign-off took 119.7 minutes on a slow day, 20 s inside CI's
        limit.
