@@ -216,16 +216,21 @@ reading of the column as it stood at commit bf4bf13.
      - W = 0 plates float by the plan, so IL coupling and gate leakage move
        them (0.087 LSB at ff_1p32V_85C against 0.05).
      - high
-     - Not closed yet. The plan now holds a W = 0 plate at VREF through the
-       cell's second compute transistor.
-     - ``floating`` at every corner, row ``floating_plates``, open in the
-       pending list.
+     - A hold NMOS gated by qb ties a W = 0 plate to a VREF rail, and a link
+       NMOS gated by q passes IL when W = 1, both 0.15/0.3 um from a sweep at
+       VSB = 0.55 V (design notes, section 1.20).
+     - ``floating`` at every corner, row ``floating_plates``, and row
+       ``plate_hold`` over 20 samples at ss.
    * - U2
      - The settling window does not hold over mismatch at ss, because the
        IL ramps copy the bias unit in weak inversion.
      - high
-     - Not closed yet (design notes, section 2.13).
-     - Stretch row ``decode_mismatch``, open in the pending list.
+     - Runs with the mismatch of single devices switched off found most of
+       the spread in the constant-gm core, whose offsets moved every ramp
+       and the OTA at once. The core now runs at K = 16 with larger pairs
+       (design notes, section 2.14).
+     - ``settling`` over 20 samples at ss, row ``settling`` (0.05 LSB,
+       mean plus 3 sigma), and the stretch row ``decode_mismatch``.
    * - U3
      - The whole-column runs stepped through the levels in rising order, so
        a code that depends on the operation before could not show.
@@ -243,8 +248,10 @@ reading of the column as it stood at commit bf4bf13.
    * - U5
      - Noise is not stated.
      - medium
-     - Not closed yet.
-     - None yet.
+     - The ``noise`` bench states it at every corner from .noise, kT/C and
+       the comparator's pair (datasheet, section 12). It misses its 0.027
+       LSB rms after three attempts (design notes, section 6.6).
+     - ``noise`` at every corner, row ``noise``, open in the pending list.
    * - U6
      - The sign-off took 119.7 minutes on a slow day, 20 s inside CI's
        limit.

@@ -36,7 +36,8 @@ figure, run on the working tree of the change that they describe.
 1.3 Floating W = 0 plates at the fast corner
    A W = 0 plate drifts through the leakage of its gate NMOS once IL falls.
    Fifteen such rows would take 0.15 LSB against a budget of 0.05 LSB. This
-   entry stayed open. Entry 1.14 gives three attempts to close it.
+   entry stayed open. Entry 1.14 gives three attempts to close it, and 1.20
+   the driven plate that closed it.
 
 1.4 Power-down clamp on LINE
    A clamp NMOS from LINE to ground in power-down leaked 4 nA at ff 85 C even
@@ -201,6 +202,108 @@ figure, run on the working tree of the change that they describe.
    threshold row, which judges the CDAC against VREF/16, so the mend
    belongs in the charge amplifier at ss once its cause is found. The model
    will take the thresholds and steps of these benches.
+
+1.20 Driven weight-0 plates
+   The bit cell no longer leaves a W = 0 plate floating (1.3, 1.14). Its
+   transmission gate gave way to two sg13_lv NMOS on the plate, so the cell
+   keeps eight transistors. The link device (IL to bp, gated by q) lets the
+   plate follow IL when W = 1, and the hold device (the array's VREF rail to
+   bp, gated by qb) holds it at VREF when W = 0. Both pass VREF with the
+   source at VREF and the bulk at ground, which at ss 1.08 V -40 C is VGS =
+   0.53 V with VSB = 0.55 V, a point the gm/ID tables miss. ``python3
+   tools/plate_sweep.py`` sizes both there and writes
+   ``tables/plate_sweep.csv``. It steps IL from ground to VREF into a 38 fF
+   plate (Cu and the extracted wiring of bp0) and reads the time to within 1
+   mV of VREF, the conductance at VREF and the leakage with the gate at ground
+   and VREF across.
+
+   The link candidates at W = 0.15 um are compared in the table below.
+
+   ======  ============  ============  ============  ==============
+   L (um)  ss g, settle  sf g, settle  ff g          ff off current
+   ======  ============  ============  ============  ==============
+   0.13    0.38 uS, 409  1.6 uS, 98    129 uS        0.35 nA
+   0.2     2.8 uS, 61    7.5 uS, 24    99 uS         1.14 nA
+   0.3     6.4 uS, 29    12.3 uS, 16   73 uS         2.66 nA
+   0.5     8.2 uS, 24    13.1 uS, 16   47 uS         4.51 nA
+   1.0     6.7 uS, 30    9.6 uS, 22    24 uS         5.14 nA
+   ======  ============  ============  ============  ==============
+
+   Settling times are in ns. The old gate size (0.15/0.13 um) passes VREF 14
+   times slower at ss than L = 0.3 um, and longer devices gain little at -40 C
+   while they leak more at ff. The link device is 0.15/0.3 um. It leaves 625
+   ns from the IL return to the next N sample against 29 ns, and over the 20
+   mismatch samples below the W = 1 plate stood at most 0.104 mV from VREF at
+   that sample, so no wider device was needed.
+
+   For the hold device the sweep ramps IL from VREF to ground in 60 ns beside
+   a W = 0 plate, through 0.146 fF of coupling and the off link device, and
+   reads the plate's distance from VREF at the P sample, 187.5 ns after the
+   ramp starts. The candidates are an NMOS gated by qb and a PMOS gated by q
+   with its well on VREF.
+
+   ===========  ==========  =============  ==========  ================
+   Device, L    ss g        ss error (mV)  ff g        ff error (mV)
+   ===========  ==========  =============  ==========  ================
+   NMOS 0.13    0.38 uS     0.59           129 uS      0.021
+   NMOS 0.3     6.4 uS      0.000          73 uS       0.037
+   PMOS 0.13    1.7 uS      0.001          40 uS       0.065
+   PMOS 0.3     4.1 uS      0.000          14 uS       0.187
+   ===========  ==========  =============  ==========  ================
+
+   Every hold device is 0.15 um wide, with L in um. The error at ff is the
+   link device's leakage into the grounded IL across the hold device. The hold
+   device is the NMOS of 0.15/0.3 um, because it has the most conductance at
+   ss, holds the plate five times closer than the PMOS of the same size at ff,
+   and needs no second n-well in the cell. Its off current at ff (2.66 nA,
+   against 0.24 pA for the PMOS) flows from VREF into a grounded W = 1 plate
+   and on through the link device into IL's pull-down, so it passes no charge
+   through Cu. The W = 1 plate stood 0.27 mV above ground at the P sample of
+   the floating bench at ff.
+
+   In the drawn cell the link device keeps a grounded Metal1 stripe between
+   its IL and plate stripes, which its 0.3 um gate leaves room for, and the
+   extracted IL-to-plate coupling fell from 0.146 fF to 1.4 aF. VREF runs on
+   the track between the bit lines and on a Metal3 column line with the port
+   vref. ``signoff run signoff/revmac_array.toml -j 2`` passed DRC, LVS and
+   row_step (0.0019 step), and ``make rules`` found no violation. The area is
+   still 19355 um2.
+
+   The floating bench now also prints how far the W = 1 plate is from VREF at
+   the N sample after each IL return (w1_return_mv) and how far every W = 0
+   plate is at the P sample after its IL falls (w0_coupled_mv), and the larger
+   as plate_hold_mv, which a row of the project's own holds within 1 mV at ss
+   over 20 samples. Every run below is ``signoff sim signoff/revmac.toml BENCH
+   --corner CORNER --samples 0 -j 1`` on the extracted array, except the
+   mismatch run (``--samples 20``).
+
+   ==============  =================  ==============  ================
+   Corner          float_error_lsb    w1_return_mv    w0_coupled_mv
+   ==============  =================  ==============  ================
+   tt_1p20V_27C    0.0016             0.0017          0.0004
+   ss_1p08V_m40C   0.0024             0.0421          0.0057
+   ff_1p32V_85C    0.0021             0.0179          0.0367
+   sf_1p08V_m40C   0.0018             0.0049          0.0003
+   fs_1p08V_85C    0.0024             0.0101          0.0279
+   ==============  =================  ==============  ================
+
+   The floating error at ff was 0.087 LSB before. Over 20 samples at ss,
+   plate_hold_mv reads 0.393 mV at the mean plus 3 sigma, and 0.496 mV at
+   worst (sample 15). In that sample LINE still rose at about 60 mV/us 35 ns
+   before the P sample, because of a slow IL ramp (design review U2), and the
+   displacement current through Cu across a hold device weakened by mismatch
+   (about 1.6 uS) lifted row 4's plate. At ss without mismatch a W = 1 plate
+   is within 1 mV of ground 108 ns after IL starts to fall and within 1 mV of
+   VREF 112 ns after IL starts to rise, 11 ns behind IL itself (the floating
+   deck run again with IL saved).
+
+   The transfer bench gave an INL of 0.0092 step, a full scale of 0.5485 V,
+   LINE at 0.154 V or more and OUT from 0.234 V to 0.838 V at ss_1p08V_m40C,
+   and 0.0077 step, 0.5482 V, 0.122 V and 0.221 V to 0.878 V at ff_1p32V_85C.
+   The standby bench at tt_1p20V_27C read its 20 bits with no error, and the
+   loopgain bench at sf_1p08V_m40C gave a phase margin of 75.7 degrees. The
+   row floating_plates has left ``signoff/pending`` and lost its out_of_reach
+   list. The three attempts stay in ``doc/attempts`` as its history.
 
 2 Benches and tools
 -------------------
@@ -396,6 +499,50 @@ figure, run on the working tree of the change that they describe.
    top-level lean that read levels 15 and 16 one code low. Sample 20 took
    TRIM 11 from a window of 8 to 14. The old run's window of sample 20 was
    not kept.
+
+2.14 Settling over mismatch set by the bias core
+   The settling bench (level 16, every weight 1, OUT at the P sample
+   against OUT with the inputs held 500 ns longer) gave a mean plus
+   3 sigma of 0.755 LSB over 20 samples at ss_1p08V_m40C on commit 2487bdc,
+   0.92 LSB at sample 4, whose ramps took 89 to 159 ns. The fastest ramp of
+   each sample ranged from 35 to 89 ns, so most of the spread moved every
+   ramp, and the OTA with them, at once. Runs with the mismatch of single
+   devices switched off (mm_ok = 0, diagnosis only) found the cause in the
+   constant-gm core, where an offset between the pairs moves the unit
+   current. Each line below is one 20-sample run at ss_1p08V_m40C with
+   ``signoff sim signoff/revmac.toml settling --samples 20``.
+
+   ==============================================  ==================  =========
+   Core                                            Mean plus 3 sigma   Largest
+   ==============================================  ==================  =========
+   K = 4, xmp 1/1 um, xmn1 1/2 um (2487bdc)        0.755 LSB           0.920
+   same, no mismatch in the core (diagnosis)       0.034 LSB           0.030
+   same, no mismatch in xmp1 and xmp2 (diagnosis)  0.169 LSB           0.187
+   same, no mismatch in xmn1 and xmn2 (diagnosis)  0.097 LSB           0.084
+   K = 16, xmp 4/4 um, rppd 420 um                 0.051 LSB           0.059
+   same, no mismatch in xmn1 and xmn2 (diagnosis)  0.007 LSB           0.003
+   K = 16, xmn1 2/2 um in two fingers, xmp 8/4 um  0.006 LSB           0.004
+   K = 16, xmn1 2/2 um, xmp 4/2 um, rppd 200 um    0.015 LSB           0.011
+   ==============================================  ==================  =========
+
+   A larger K halves the pull of both offsets on the current, because the
+   core sets I R near n UT ln K. xmn1 now carries 0.9 uA in two 1 um
+   fingers, each still the 0.45 uA unit that the NMOS mirrors copy, and
+   the PMOS pair doubles its current at L = 2 um. The PMOS mirrors on pb
+   (xmcs, xmbt) moved to the core's L of 2 um with the same ratios. With
+   xmp at L = 4 um the start-up took 0.43 us at ss, because of the
+   gate area on pb. The last line is kept: its rppd of 200 um puts the
+   nominal ramps within 2 percent of the old core at the five corners
+   (50.3 ns against 51.2 ns for the fastest row at ss), so LINE, OUT and
+   the OTA see the old currents. The core costs 0.9 uA more, about 1.1 uW
+   at typical. The start-up bench gives 0.212 us at ss (0.288 us before);
+   the transfer bench gives INL 0.0069 step and full scale 0.549 V at ss,
+   LINE at least 0.121 V (fs), and the loopgain bench 74.9 degrees at sf.
+
+   The other mends were not needed. Strong-inversion ramp mirrors would
+   have cut only the spread between rows, which is the smaller part, and
+   a longer window or more OTA current leave the core's pull on every
+   ramp in place.
 
 3 Layout
 --------
@@ -963,7 +1110,8 @@ change that added the model, with ``signoff sim signoff/revmac.toml BENCH
    (``signoff sim signoff/revmac.toml leakage --corner CORNER --samples 0
    -j 1``) gave the figures below, with the release on a CLK edge.
 
-   ==============  ============  ==========  =================  ==============
+   ==============  ============  ==========  =================  =======
+
    Corner          Rail at 90 %  awake       wake_weight_errors pd_current_ua
    ==============  ============  ==========  =================  ==============
    ff_1p32V_85C    1.19 ns       250.50 ns   0                  0.6369
@@ -999,3 +1147,77 @@ change that added the model, with ``signoff sim signoff/revmac.toml BENCH
    READY at the falling edges of CLK, as a host on CLK does. The pulse
    comes from the deck's initial state and not from a release of PD or
    RST_N, and the control sees no CLK edge during it.
+=======
+6 Noise
+-------
+
+The runs of this section were made on the working tree of the change that
+added the noise bench, with ``signoff sim signoff/revmac.toml noise --corner
+CORNER --samples 0 -j 1`` unless another command is named. The figures of
+the datasheet's noise section come from commit 2dc8718.
+
+6.1 Latches halfway at the operating point
+   Holding all sixteen weights at 1 through the write driver, with every
+   word line on, left every latch at 0.32 V (q) and 0.55 V (qb) at tt,
+   with 150 uA drawn from VDD, so the cases of weights 0 and 1 gave the same
+   noise (0.0315 LSB of OUT). A nodeset of the latch nodes alone was lost in
+   gmin stepping, with plain Newton iterations, with source stepping and
+   with noopiter. The bench now runs 20 ns of transient from the latch
+   states with the word lines off, writes its last point with ``wrnodev``,
+   and starts the .noise deck from that point as a nodeset of every node.
+   Newton then converges at once, and the bench fails unless every latch
+   lies within 0.1 V of its rail. The loop-gain bench holds its weights
+   through the write driver as the first noise deck did, which was not
+   checked here.
+
+6.2 Switch noise at the top plate
+   The density of VCMP itself stayed at 5.6 to 7.5 nV/sqrt(Hz) from 1 to
+   10 GHz,
+   because with CDAC P tracking the top switch's noise appears on the
+   buffer's output, so VCMP cannot stand for the sampled top plate. The
+   top plate was used instead, and then the offset capacitor's pull-down,
+   the transmission gates and the top switch of CDAC P still held 11
+   percent of the weighted noise in the decade below 10 GHz at tt. Their
+   contributions are taken out of the sweep and counted as kT/C of the top
+   plates. Their own weighted share up to 10 GHz reads 0.0133 LSB at tt,
+   against 0.0120 LSB of kT/C from the capacitances. What remains holds 1
+   to 2.4 percent of the weighted noise in the last decade, within the
+   bench's limit of 5 percent.
+
+6.3 Comparator transient at the slow corner
+   The transient of the comparator's decision stopped at ss with
+   "timestep too small" and every node at nan at its first point. A path
+   of 1 Tohm from every node (``rshunt``) mended it. noopiter did not.
+
+6.4 Kit resistors in .noise
+   The kit's rhigh and rppd (r3_cmc) give 4kTR within 0.1 percent in
+   .noise at 27 C, for the resistance that the current probe sees (65.1
+   and 10.3 kohm for 20 um), in ``tests/test_noise.py``. ngspice's
+   ``noisy=0`` makes the level leg of the compute deck silent, and
+   ``rshunt`` adds no noise, both checked in short decks by hand.
+
+6.5 Cost of the noise bench
+   A run took 25 s (fs), 30 s (ff), 32 s (sf), 34 s (tt) and 42 s (ss) of
+   wall time under ``/usr/bin/time``, one corner at a time, while other
+   work ran on the machine. The nine .noise runs with the contribution of
+   every device take most of it.
+
+6.6 Noise against its budget, three attempts
+   The noise row misses at every corner: 0.0430 (tt), 0.0342 (ss), 0.0516
+   (ff), 0.0360 (sf) and 0.0483 LSB (fs) on commit 2dc8718, against 0.027
+   LSB. Each part alone takes a large share of the budget at ff: the kT/C
+   of the two top-plate samples 0.014 LSB, the charge amplifier with the
+   VCMP buffer 0.037 LSB and the comparator 0.033 LSB. A breakdown of the
+   compute-phase .noise at ff with the sampling weight put 45 percent of
+   OUT's noise in the reference divider, 47 percent in the OTA (input pair
+   28, folding sinks 24, PMOS mirror 18, gain boost 13 percent of that
+   share), and 55 percent of the top plate's noise in the VCMP buffer.
+   The three attempts (doc/attempts/noise_1.rst to noise_3.rst) each cut
+   one part and broke another row's margin: filtering the divider left VCM
+   settling for microseconds after the supply comes up, filtering VCMP moved
+   it at the P sample with the level, and slowing the comparator's
+   integration left it undecided at ss within its half cycle. None was
+   kept. Halving the rms noise of the OTA and of the VCMP buffer at a fixed
+   load needs about four times their current, about 45 uW more at typical
+   for the OTA alone, beyond the 50 uW of active_power. The row stays in
+   signoff/pending with its best figure.
