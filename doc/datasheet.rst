@@ -101,10 +101,10 @@ commit 9cb4d85, 2026-12-26, which took 44 minutes of wall time on 8 cores
 and ended in SIGNOFF OPEN for ``signoff/revmac.toml`` and SIGNOFF PASS for
 ``signoff/revmac_array.toml``. The two rows of the compute plates come
 instead from the ``signoff sim`` runs of the driven plates, which followed
-that run and are named in the design notes. The single wake synchroniser
-changed six rows, whose figures come from ``signoff sim signoff/revmac.toml
-BENCH --corner CORNER --samples 0 -j 1`` on commit MERGE instead: wake,
-its stretch row and the change of VCM and VCMP (wake, ss_1p08V_m40C),
+that run and are named in the design notes. Six rows come from ``signoff
+sim signoff/revmac.toml BENCH --corner CORNER --samples 0 -j 1`` on commit
+8edc8dd, which holds the single wake synchroniser and the driven plates:
+wake, its stretch row and the change of VCM and VCMP (wake, ss_1p08V_m40C),
 power-down current (leakage, ff_1p32V_85C), active power (power,
 tt_1p20V_27C) and the slack of the routed control (flow). ``make sim
 BENCH=name CORNER=corner`` repeats one figure.
@@ -173,7 +173,7 @@ BENCH=name CORNER=corner`` repeats one figure.
      - 1 mV
      - 
      - 
-     - 0.475 mV (ss)
+     - 0.270 mV (ss)
      - schematic, extracted array
      - ss
    * - Bias within 5 percent after PD release or a supply ramp (startup)
@@ -187,7 +187,7 @@ BENCH=name CORNER=corner`` repeats one figure.
      - 1 uA at ff
      - 
      - 
-     - 0.637 uA (ff)
+     - 0.774 uA (ff)
      - schematic, extracted array
      - ff
    * - Weight bits read back wrongly after writes, reads and power-down (standby)
@@ -200,7 +200,7 @@ BENCH=name CORNER=corner`` repeats one figure.
    * - Active power at one operation a microsecond (power)
      - 50 uW at tt
      - 
-     - 40.1 uW
+     - 42.5 uW
      - 
      - schematic, extracted array, logic as kit cells
      - tt
@@ -369,26 +369,27 @@ PD and RST_N clear an always-on synchroniser of two kit flip-flops at once.
 Its output (awake) opens the isolation gates and is the control's reset, and
 it rises at the second CLK edge after the later release. READY rises with it,
 so an operation can start at the next edge, and DONE follows nine edges after
-READY. The logic's rail has then been on for at least one CLK period, which
-is far more than it needs. The bias starts when PD falls, and VCM and VCMP
-move by less than 1 mV between the two samples of the first operation. These
-figures are given in the table below for PD falling on a CLK edge, which the
-synchroniser misses, and 2 ns before one, which it takes. The first case
-gives the longest wake-up and the second leaves the bias the least time.
+READY. The logic's rail has then been on for at least one CLK period, and it
+reaches 90 percent of VDD within 2.3 ns of PD falling (leakage bench at ff and
+ss). The bias starts when PD falls, and VCM and VCMP move by less than 1 mV
+between the two samples of the first operation. These figures are given in the
+table below for PD falling on a CLK edge, which the synchroniser misses, and 2
+ns before one, which it takes. The first case gives the longest wake-up and
+the second leaves the bias the least time.
 
 ==============  ===============  ======  ========  ==========  ===========
 Corner          PD falls         READY   DONE      VCM change  VCMP change
 ==============  ===============  ======  ========  ==========  ===========
-ss_1p08V_m40C   on a CLK edge    251 ns  1.375 us  0.281 mV    0.206 mV
-ss_1p08V_m40C   2 ns before one  128 ns  1.252 us  0.475 mV    0.286 mV
-tt_1p20V_27C    on a CLK edge    251 ns  1.375 us  0.177 mV    -0.184 mV
-tt_1p20V_27C    2 ns before one  128 ns  1.252 us  0.317 mV    -0.108 mV
+ss_1p08V_m40C   on a CLK edge    251 ns  1.375 us  0.192 mV    -0.009 mV
+ss_1p08V_m40C   2 ns before one  128 ns  1.252 us  0.270 mV    0.034 mV
+tt_1p20V_27C    on a CLK edge    251 ns  1.375 us  0.096 mV    -0.192 mV
+tt_1p20V_27C    2 ns before one  128 ns  1.252 us  0.151 mV    -0.161 mV
 ==============  ===============  ======  ========  ==========  ===========
 
 READY and DONE are counted from the fall of PD, with CLK stopped before it.
 Each operation is at level 16 and every code was right. The figures come from
 ``signoff sim signoff/revmac.toml wake --corner CORNER --samples 0 -j 1`` on
-commit c27cebc (schematic, extracted array).
+commit 8edc8dd (schematic, extracted array).
 
 8 Trim
 ------

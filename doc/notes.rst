@@ -1110,13 +1110,12 @@ change that added the model, with ``signoff sim signoff/revmac.toml BENCH
    (``signoff sim signoff/revmac.toml leakage --corner CORNER --samples 0
    -j 1``) gave the figures below, with the release on a CLK edge.
 
-   ==============  ============  ==========  =================  =======
-
-   Corner          Rail at 90 %  awake       wake_weight_errors pd_current_ua
-   ==============  ============  ==========  =================  ==============
-   ff_1p32V_85C    1.19 ns       250.50 ns   0                  0.6369
-   ss_1p08V_m40C   2.24 ns       250.82 ns   0                  0.0034
-   ==============  ============  ==========  =================  ==============
+   ==============  ============  =========  ==================  =============
+   Corner          Rail at 90 %  awake      wake_weight_errors  pd_current_ua
+   ==============  ============  =========  ==================  =============
+   ff_1p32V_85C    1.19 ns       250.50 ns  0                   0.774
+   ss_1p08V_m40C   2.24 ns       250.82 ns  0                   0.0035
+   ==============  ============  =========  ==================  =============
 
    READY's count is set by the first operation. Between its N and P
    samples VCM and VCMP must move by less than 1 mV, and the row
@@ -1124,9 +1123,19 @@ change that added the model, with ``signoff sim signoff/revmac.toml BENCH
    operation at level 16 and releases PD on a CLK edge, which the
    synchroniser misses, and 2 ns before one, which it takes and which puts
    the first N sample 377 ns after the release. With no count the larger
-   change was 0.475 mV at ss and 0.317 mV at tt, both with PD 2 ns before
-   the edge, and wake_us was 1.3751 at both corners (section 7 of the
-   datasheet). All runs of this entry were made on commit c27cebc.
+   change was 0.270 mV at ss and 0.192 mV at tt, and wake_us was 1.3751 at
+   both corners (section 7 of the datasheet). All runs of this entry were
+   made on commit 8edc8dd, the merge of this change with the driven plates
+   and the constant-gm core at K = 16. Before that merge (commit c27cebc)
+   the larger change was 0.475 mV at ss, and pd_current_ua was 0.6369 at
+   ff against 0.631 with the old synchroniser.
+
+   The benches that waited for the old READY now take their first access or
+   operation at the edge after the new one, 375 ns after PD falls at 50 ns.
+   On commit 8edc8dd the standby bench read its 20 bits right at tt and ss,
+   the power bench gave its three codes (12, 14 and 16) and 42.51 uW at tt,
+   and the column bench at tt decoded the 17 levels with the trim window 5
+   to 11 and TRIM 8.
 
 5.10 READY missing from the kit-cell netlist
    With READY equal to the control's reset input, Yosys kept a bare
@@ -1147,7 +1156,7 @@ change that added the model, with ``signoff sim signoff/revmac.toml BENCH
    READY at the falling edges of CLK, as a host on CLK does. The pulse
    comes from the deck's initial state and not from a release of PD or
    RST_N, and the control sees no CLK edge during it.
-=======
+
 6 Noise
 -------
 
