@@ -243,8 +243,15 @@ reading of the column as it stood at commit bf4bf13.
      - READY comes eight CLK edges after the release, so wake-up cannot
        reach 1.5 us.
      - medium
-     - Not closed yet.
-     - Stretch row ``wake_stretch``, open in the pending list.
+     - One two-flop synchroniser of always-on kit cells, cleared by PD or
+       RST_N, releases the isolation and the logic together, and READY is
+       the logic's released reset, two CLK edges after the release. The
+       wake bench's first operation is at level 16 and holds the change of
+       VCM and VCMP between its N and P samples (design notes, sections 5.9
+       to 5.11).
+     - ``wake`` at ss, rows ``wake``, ``wake_drift`` (1 mV) and the
+       stretch row ``wake_stretch``; ``leakage`` at ff, row
+       ``wake_isolation``; ``logic`` and ``reset``.
    * - U5
      - Noise is not stated.
      - medium
