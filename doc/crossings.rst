@@ -32,9 +32,9 @@ against the transistors.
 
 ``crossings/revmac_crossings.toml`` includes ``signoff/revmac.toml`` with all
 its rows, and adds the corners above and the bench ``column_b``. That bench
-(``crossings/column_b.py``) is run B of the column bench: levels 9 to 16 with
-all weights 1, built by the column bench's own deck writer, at TRIM = 8 without
-a trim search, because no crossing run has mismatch. The other benches are the
+(``crossings/column_b.py``) runs the column bench's plan of 17 levels, each
+after a distant one, in the column bench's own deck at TRIM = 8 without the
+trim search, because no crossing run has mismatch. The other benches are the
 transfer, floating-plate, settling, loop-gain, noise, start-up, offset and
 model benches. The model bench runs the threshold deck, the amplifier's step
 and the transfer at its corner and the model in Icarus, so it stands in for the
@@ -46,7 +46,7 @@ layout and the other blocks as schematics. The benches other than
 ``column_b`` ran in one ``signoff sim crossings/revmac_crossings.toml`` with
 five workers on the tree of commit 50e37f3 (14 minutes of wall time), whose
 analog cells are those of commit 2b885dc; ``column_b`` ran on commit 2b885dc
-(COLUMN_B_TIME). Together they are the run of ``make crossings``. The figures
+(10 minutes of wall time with five workers). Together they are the run of ``make crossings``. The figures
 of the earlier run, on commit 82c69bb with floating W = 0 plates and the first
 bias core, are not repeated here.
 
@@ -129,7 +129,10 @@ ff_1p32V_85C_passive_wcs       0.0343      0.0125      0.0326      0.0489
 5 Whole column
 --------------
 
-COLUMN_B_TEXT
+The column bench's plan at TRIM = 8, without its trim search, decoded all 17
+levels at all five crossings (row ``decode_zero_trim`` of the crossing
+configuration). The trim search and the mismatch samples run at the locked
+corners only.
 
 6 Misses
 --------
