@@ -346,6 +346,13 @@ Cycle   Phase     Action
                   cycle 4.
 ======  ========  ============================================================
 
+The input lines fall as current ramps of one bias unit each, which take 20
+to 77 ns to reach 50 mV at the five corners. OUT has then settled to within
+0.02 LSB of its final value at the P sample at level 16, also over 20
+mismatch samples at ss (row ``settling``, mean plus 3 sigma), because the
+constant-gm core that sets the ramps and the OTA's current is sized so that
+its offsets move the current little (design notes, section 2.14).
+
 CODE is registered and DONE raised at the rising edge that ends cycle 7. A
 new START may follow at once. Weight reads and writes wait until no
 operation runs. An access takes two cycles, and its word-line, write and
