@@ -97,16 +97,9 @@ values are over the corners named. Runs are without mismatch unless a
 sample count is given.
 
 Every figure comes from one run: ``bash .ci/run`` on a clean clone of
-commit 9cb4d85, 2026-12-26, which took 44 minutes of wall time on 8 cores
-and ended in SIGNOFF OPEN for ``signoff/revmac.toml`` and SIGNOFF PASS for
-``signoff/revmac_array.toml``. The two rows of the compute plates come
-instead from the ``signoff sim`` runs of the driven plates, which followed
-that run and are named in the design notes. Six rows come from ``signoff
-sim signoff/revmac.toml BENCH --corner CORNER --samples 0 -j 1`` on commit
-8edc8dd, which holds the single wake synchroniser and the driven plates:
-wake, its stretch row and the change of VCM and VCMP (wake, ss_1p08V_m40C),
-power-down current (leakage, ff_1p32V_85C), active power (power,
-tt_1p20V_27C) and the slack of the routed control (flow). ``make sim
+commit 20b1d89, 2026-12-26, which took 47.5 minutes of wall time on 8 cores
+and ended in SIGNOFF OPEN for ``signoff/revmac.toml``, with only the noise
+row failing, and SIGNOFF PASS for ``signoff/revmac_array.toml``. ``make sim
 BENCH=name CORNER=corner`` repeats one figure.
 
 .. list-table::
@@ -129,30 +122,30 @@ BENCH=name CORNER=corner`` repeats one figure.
      - all five
    * - Levels decoded wrongly in 20 trimmed mismatch samples (column, stretch row)
      - 0
-     - 0 in 19 samples
+     - 0 in every sample
      - 
-     - 9 (sample 4), missed
+     - 0 in every sample
      - schematic, extracted array
      - ss
    * - Charge-amplifier INL against the endpoint line (transfer)
      - 0.1 step at tt, 0.25 step
-     - 0.0019 step (tt)
-     - 0.0019 step
-     - 0.0127 step (ss)
+     - 0.0022 step (tt)
+     - 0.0022 step
+     - 0.0123 step (fs)
      - schematic, extracted array
      - all five
    * - Full-scale output step (transfer)
      - 0.5 V or more at ss
-     - 0.548 V (ss)
+     - 0.549 V (ss)
      - 
      - 
      - schematic, extracted array
      - ss
    * - Tian phase margin, compute phase (loopgain)
      - 55 deg or more
-     - 75.1 deg (sf)
-     - 75.9 deg
-     - 77.6 deg (fs)
+     - 75.4 deg (ff)
+     - 75.6 deg
+     - 83.9 deg (ss)
      - schematic, extracted array
      - all five
    * - Power-down release to the first correct code (wake)
@@ -178,9 +171,9 @@ BENCH=name CORNER=corner`` repeats one figure.
      - ss
    * - Bias within 5 percent after PD release or a supply ramp (startup)
      - 1 us
-     - 0.240 us (ff)
-     - 0.259 us
-     - 0.288 us (ss)
+     - 0.183 us (ff)
+     - 0.194 us
+     - 0.212 us (ss)
      - schematic
      - all five
    * - Power-down current, clock stopped, weights held (leakage)
@@ -206,16 +199,16 @@ BENCH=name CORNER=corner`` repeats one figure.
      - tt
    * - Untrimmed offset of OTA and comparator over half the trim range, mean minus and plus 3 sigma (offset, 30 samples)
      - within -0.75 and 0.75
-     - -0.380
+     - -0.391
      - 
-     - 0.239
+     - 0.252
      - schematic
      - tt
    * - Model against the transistor transfer, worst level (model)
      - 0.2 step
      - 0.002 step (tt)
      - 0.002 step
-     - 0.021 step (ss)
+     - 0.012 step (fs)
      - model and schematic, extracted array
      - all five
    * - Failed checks of the SAR control's bench (logic)
@@ -262,39 +255,53 @@ BENCH=name CORNER=corner`` repeats one figure.
      - all five
    * - Lowest LINE at level 16 (transfer, own row)
      - 0.05 V or more
-     - 0.118 V (fs)
-     - 0.147 V
-     - 0.167 V (sf)
+     - 0.112 V (fs)
+     - 0.140 V
+     - 0.158 V (sf)
      - schematic, extracted array
      - all five
    * - Highest OUT at level 16 (transfer, own row)
      - 0.95 V
-     - 0.836 V (ss)
-     - 0.854 V
-     - 0.873 V (ff)
+     - 0.835 V (ss)
+     - 0.855 V
+     - 0.876 V (ff)
      - schematic, extracted array
      - all five
    * - Lowest OUT at level 16 (transfer, own row)
      - 0.05 V or more
-     - 0.218 V (fs)
-     - 0.227 V
-     - 0.236 V (ss)
+     - 0.217 V (fs)
+     - 0.226 V
+     - 0.235 V (ss)
      - schematic, extracted array
      - all five
    * - OUT error from fifteen selected W = 0 rows (floating, own row)
      - 0.05 LSB
-     - 0.0016 LSB (tt)
-     - 0.0016 LSB
-     - 0.0024 LSB (fs)
+     - 0.0010 LSB (tt)
+     - 0.0010 LSB
+     - 0.0017 LSB (fs)
      - schematic, extracted array
      - all five
-   * - Distance of a compute plate from VREF, W = 1 at the next N sample and W = 0 at the P sample, mean plus 3 sigma (floating, own row, 20 samples)
+   * - Distance of a compute plate from VREF, W = 1 at the next N sample and W = 0 at the P sample, mean plus 3 sigma of 20 samples (floating, own row)
      - 1 mV
      - 
      - 
-     - 0.393 mV (ss)
+     - 0.157 mV (ss)
      - schematic, extracted array
      - ss
+   * - Settling error of OUT at the P sample at level 16, mean plus 3 sigma of 20 samples (settling, own row)
+     - 0.05 LSB
+     - 
+     - 
+     - 0.011 LSB (ss)
+     - schematic, extracted array
+     - ss
+   * - Noise at the decision, rms, an estimate from .noise (noise, own row)
+     - 0.027 LSB
+     - 0.0341 LSB (ss)
+     - 0.0429 LSB
+     - 0.0516 LSB (ff), missed
+     - schematic, extracted array
+     - all five
    * - Word lines raised or weights changed at wake-up, logic as kit cells (leakage, own row)
      - 0
      - 
@@ -304,9 +311,9 @@ BENCH=name CORNER=corner`` repeats one figure.
      - ff
    * - Largest charge step of a row against Cf/16 (array_step, array row)
      - 0.02 step
-     - 0.0019 step (ss)
-     - 0.0022 step
-     - 0.0022 step (tt)
+     - 0.0016 step (ss)
+     - 0.0018 step
+     - 0.0019 step (ff)
      - extracted array
      - tt, ss, ff
    * - Area of the drawn array (revmac_array.area_um2)
@@ -318,8 +325,7 @@ BENCH=name CORNER=corner`` repeats one figure.
      - 
 
 The threshold error comes from the threshold deck, which runs inside the
-model bench. The noise at the decision is given in section 12, from runs of
-its own.
+model bench. The parts of the noise at the decision are given in section 12.
 
 6 Timing of one operation
 -------------------------
@@ -422,8 +428,9 @@ fs_1p08V_85C     -0.143                  0.008
 
 The sixteen codes reach about 1.1 LSB below and 1.0 LSB above the untrimmed
 switching points. The untrimmed offset of the OTA and comparator together,
-with the CDAC between them, lies within -0.38 and 0.24 of half that range at
-mean minus and plus 3 sigma over 30 mismatch samples at tt.
+with the CDAC between them, lies within -0.39 and 0.25 of half that range at
+mean minus and plus 3 sigma over 30 mismatch samples at tt. The figures of
+this section come from the CI run named in section 5.
 
 9 Loop gain
 -----------
@@ -459,16 +466,17 @@ at its corner in block runs (the amplifier's step at levels 0 and 16 on the
 transfer deck's circuit, and the threshold deck with its trim bisection), runs
 the control around the model in Icarus over the 17 levels, and compares the
 model's OUT at the P sample with the transfer deck's. The parameters are
-given below. The model decodes every level at every corner.
+given below, from the CI run named in section 5. The model decodes every level
+at every corner.
 
 ===============  =========  =========  ======  ===============  ===========
 Corner           STEP (mV)  VCM (V)    TAU     SLEW (V/ns)      Model error
 ===============  =========  =========  ======  ===============  ===========
-tt_1p20V_27C     34.33      0.2640     16 ns   0.0120           0.002 step
-ss_1p08V_m40C    34.34      0.2655     27 ns   0.0067           0.021 step
-ff_1p32V_85C     34.28      0.2634     13 ns   0.0200           0.008 step
-sf_1p08V_m40C    34.30      0.2650     21 ns   0.0083           0.005 step
-fs_1p08V_85C     34.24      0.2603     17 ns   0.0146           0.011 step
+tt_1p20V_27C     34.31      0.2639     15 ns   0.0124           0.002 step
+ss_1p08V_m40C    34.31      0.2651     21 ns   0.0074           0.008 step
+ff_1p32V_85C     34.25      0.2632     12 ns   0.0198           0.008 step
+sf_1p08V_m40C    34.28      0.2649     16 ns   0.0087           0.004 step
+fs_1p08V_85C     34.21      0.2604     16 ns   0.0154           0.012 step
 ===============  =========  =========  ======  ===============  ===========
 
 The control's self-checking bench runs around the model with its default
@@ -540,27 +548,26 @@ reads wrong, 2 Q(0.5/sigma).
 =============  =========  ======  ==========  ======  =====  ===========
 Corner         Amplifier  kT/C    Comparator  Total   Limit  Wrong level
 =============  =========  ======  ==========  ======  =====  ===========
-tt_1p20V_27C   0.0326     0.0120  0.0254      0.0430  0.027  3e-31
-ss_1p08V_m40C  0.0273     0.0101  0.0181      0.0342  0.027  3e-48
-ff_1p32V_85C   0.0375     0.0139  0.0329      0.0518  0.027  5e-22
-sf_1p08V_m40C  0.0281     0.0106  0.0198      0.0360  0.027  8e-44
-fs_1p08V_85C   0.0359     0.0131  0.0294      0.0483  0.027  4e-25
+tt_1p20V_27C   0.0324     0.0120  0.0254      0.0429  0.027  2e-31
+ss_1p08V_m40C  0.0270     0.0101  0.0181      0.0341  0.027  8e-49
+ff_1p32V_85C   0.0371     0.0139  0.0330      0.0516  0.027  3e-22
+sf_1p08V_m40C  0.0280     0.0106  0.0197      0.0358  0.027  3e-44
+fs_1p08V_85C   0.0356     0.0131  0.0294      0.0480  0.027  2e-25
 =============  =========  ======  ==========  ======  =====  ===========
 
 The parts, the total and the limit are in LSB rms. The row ``noise`` of
 ``signoff/revmac.toml`` holds the total within 0.027 LSB rms, which is the
 0.08 LSB at 3 sigma of the error budget (Revmac column architecture,
-section 5 Budgets), and is missed at every corner. The largest part is the amplifier's. OUT alone,
-without the top plates, reads 0.0295 to 0.0356 LSB. The comparator's input
-pair integrates its weak tail current for 1.5 to 4.3 ns and gives 370 to
-660 uV at its input. A level reads wrong with a probability below 1e-21
+section 5 Budgets), and is missed at every corner. The largest part is the
+amplifier's. OUT alone, without the top plates, reads 0.0294 to 0.0354 LSB.
+The comparator's input pair integrates its weak tail current for 1.5 to 4.3
+ns and gives 370 to 663 uV at its input. Three attempts to cut the parts are
+recorded in the design notes (section 6.6), and none was kept. A level reads wrong with a probability below 1e-21
 at every corner, so the miss costs no code, but it takes
 0.16 LSB at 3 sigma out of the error budget where 0.08 LSB was planned.
 
-The figures come from ``signoff sim signoff/revmac.toml noise --corner
-CORNER --samples 0 -j 1`` at commit 2dc8718, one corner at a time, on the
-schematic with the array extracted. A run takes 25 to 42 s of wall time.
-No mismatch samples were run, and the whole sign-off was not run.
+The figures come from the CI run named in section 5 (schematic, array
+extracted), without mismatch samples.
 
 13 Open items
 -------------

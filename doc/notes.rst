@@ -539,6 +539,11 @@ figure, run on the working tree of the change that they describe.
    the transfer bench gives INL 0.0069 step and full scale 0.549 V at ss,
    LINE at least 0.121 V (fs), and the loopgain bench 74.9 degrees at sf.
 
+   In the CI run of commit 20b1d89 the settling row gave 0.0112 LSB (mean
+   plus 3 sigma of 20 samples at ss), and all 17 levels decoded in every
+   one of the 20 mismatch samples of the stretch row decode_mismatch,
+   sample 4 included.
+
    The other mends were not needed. Strong-inversion ramp mirrors would
    have cut only the spread between rows, which is the smaller part, and
    a longer window or more OTA current leave the core's pull on every
@@ -1005,6 +1010,51 @@ row_step) and from ``make rules``, on the working tree of each step.
    Sparse with the 2 ns step collapsed at VREF at 3.57 us, so the
    fallback is KLU with the 1 ns step, which gave the same codes and
    40.957 uW.
+
+4.7 Cost of the plate, settling, drift and noise rows
+   The CI run of commit 20b1d89 on a clean clone (``bash .ci/run`` with an
+   empty HOME, CI set and a copy of the shared folder beside it, 8 cores,
+   2026-12-26) exited 0 after 2851 s of wall time, 2595 s of it in the rows
+   of ``signoff/revmac.toml`` and 195 s in its planted faults, with SIGNOFF
+   OPEN for ``signoff/revmac.toml`` (only the noise row failing) and SIGNOFF
+   PASS for ``signoff/revmac_array.toml``. The table gives each bench's
+   worker minutes from ``tools/bench_minutes.py`` beside the CI run of
+   commit 9cb4d85 (4.2).
+
+   ==========  =====  ==================  ==================  =============
+   Bench       Runs   Minutes, 9cb4d85    Minutes, 20b1d89    Longest run
+   ==========  =====  ==================  ==================  =============
+   column      25     223.0               245.7               18.9
+   power       1      15.6                20.5                20.5
+   offset      30     20.9                20.0                1.2
+   model       5      18.7                19.7                4.7
+   standby     5      13.9                11.9                2.5
+   floating    25     1.2 (5 runs)        7.1                 0.3
+   transfer    5      5.3                 4.6                 1.0
+   leakage     1      5.0                 4.1                 4.1
+   noise       5      (none)              2.4                 0.5
+   settling    20     (none)              2.4                 0.1
+   loopgain    5      2.2                 2.3                 0.6
+   wake        1      1.4                 1.8                 1.8
+   flow        1      1.2                 1.6                 1.6
+   startup     5      0.3                 0.3                 0.1
+   logic       1      0.0                 0.0                 0.0
+   reset       1      0.0                 0.0                 0.0
+   all         136    308.6               344.6
+   ==========  =====  ==================  ==================  =============
+
+   The new rows cost about 11 worker minutes: the 20 plate samples at ss
+   (5.9), the settling samples (2.4), the noise bench at five corners (2.4)
+   and the wake bench's second deck (0.4). A column deck costs what it did,
+   127130 transient iterations at tt against 128443 in 4.2 (``rusage all``
+   in the deck), and 120 to 132 thousand at the other corners and samples.
+   The column bench grew by 23 minutes because three of the 20 mismatch
+   decks at ss (samples 1, 14 and 19) collapsed at VREF and ran again with
+   the 2 ns step, against one in the run of 9cb4d85; which samples collapse
+   follows the mismatch draw. The power deck took 20.5 minutes against
+   15.6, on the same transient of three operations. The sign-off stays
+   inside CI's limit of 120 minutes but not inside the specification's aim
+   of 30, and the sign-off time stays open in ``signoff/pending``.
 
 5 Model, logic and flow
 -----------------------

@@ -39,51 +39,54 @@ with its limit, its worst figure over the corners that the row names, that
 corner, and the view: the schematic with the array extracted from its
 layout (extracted), the schematic alone where the bench holds no array, the
 real-number model, the RTL or the flow. Every figure comes from one run,
-`bash .ci/run` on a clean clone of commit 9cb4d85 (2026-12-26), which took
-44 minutes (2630 s) on 8 cores and ended in SIGNOFF OPEN for
-`signoff/revmac.toml`, with only the floating-plate row failing, and
-SIGNOFF PASS for `signoff/revmac_array.toml`. The document "Revmac
-datasheet", section 5, gives the least, typical and greatest value of each.
+`bash .ci/run` on a clean clone of commit 20b1d89 (2026-12-26), which took
+47.5 minutes (2851 s) on 8 cores and ended in SIGNOFF OPEN for
+`signoff/revmac.toml`, with only the noise row failing, and SIGNOFF PASS
+for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
+5, gives the least, typical and greatest value of each.
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
 | Levels of 0 to 16 decoded wrongly after trim (decode, decode_typical) | 0 | 0 | all five | extracted |
-| Levels decoded wrongly in 20 trimmed mismatch samples (decode_mismatch, stretch) | 0 | 9 at sample 4, missed; 19 samples at 0 | ss_1p08V_m40C | extracted |
-| Charge-amplifier INL (inl_typical) | 0.1 step | 0.0019 step | tt_1p20V_27C | extracted |
-| Charge-amplifier INL (inl) | 0.25 step | 0.0127 step | ss_1p08V_m40C | extracted |
-| Full-scale output step (full_scale) | 0.5 V or more | 0.548 V | ss_1p08V_m40C | extracted |
-| Tian phase margin, compute phase (phase_margin) | 55 deg or more | 75.1 deg | sf_1p08V_m40C | extracted |
-| Power-down release to the first correct code (wake) | 3 us | 2.13 us | ss_1p08V_m40C | extracted |
-| Wake-up (wake_stretch, stretch) | 1.5 us | 2.13 us, missed | ss_1p08V_m40C | extracted |
-| Bias within 5 percent after release or a supply ramp (startup) | 1 us | 0.288 us | ss_1p08V_m40C | schematic |
-| Power-down current, weights held (pd_current) | 1 uA | 0.631 uA | ff_1p32V_85C | extracted |
+| Levels decoded wrongly in 20 trimmed mismatch samples (decode_mismatch, stretch) | 0 | 0 in every sample | ss_1p08V_m40C | extracted |
+| Charge-amplifier INL (inl_typical) | 0.1 step | 0.0022 step | tt_1p20V_27C | extracted |
+| Charge-amplifier INL (inl) | 0.25 step | 0.0123 step | fs_1p08V_85C | extracted |
+| Full-scale output step (full_scale) | 0.5 V or more | 0.549 V | ss_1p08V_m40C | extracted |
+| Tian phase margin, compute phase (phase_margin) | 55 deg or more | 75.4 deg | ff_1p32V_85C | extracted |
+| Power-down release to the first correct code (wake) | 3 us | 1.375 us | ss_1p08V_m40C | extracted |
+| Wake-up (wake_stretch, stretch) | 1.5 us | 1.375 us | ss_1p08V_m40C | extracted |
+| Bias within 5 percent after release or a supply ramp (startup) | 1 us | 0.212 us | ss_1p08V_m40C | schematic |
+| Power-down current, weights held (pd_current) | 1 uA | 0.774 uA | ff_1p32V_85C | extracted |
 | Weight bits read back wrongly after power-down (weights) | 0 | 0 | all five | extracted |
-| Active power at one operation a microsecond (active_power) | 50 uW | 40.9 uW | tt_1p20V_27C | extracted, logic as kit cells |
-| Untrimmed offset over half the trim range, 3 sigma of 30 samples (trim_range) | within -0.75 and 0.75 | -0.380 and 0.239 | tt_1p20V_27C | schematic |
-| Model against the transistor transfer (model, model_typical) | 0.2 step | 0.021 step | ss_1p08V_m40C | model and extracted |
+| Active power at one operation a microsecond (active_power) | 50 uW | 42.5 uW | tt_1p20V_27C | extracted, logic as kit cells |
+| Untrimmed offset over half the trim range, 3 sigma of 30 samples (trim_range) | within -0.75 and 0.75 | -0.391 and 0.252 | tt_1p20V_27C | schematic |
+| Model against the transistor transfer (model, model_typical) | 0.2 step | 0.012 step | fs_1p08V_85C | model and extracted |
 | Failed checks of the control's bench (logic_bench) | 0 | 0 | none | RTL and model |
 | Conversions checked by that bench (logic_sweep) | 10000 or more | 10601 | none | RTL and model |
 | Unknown outputs after reset (reset_test) | 0 | 0 | none | RTL |
 | Violations of the routed control (flow_violations) | 0 | 0 | none | flow |
-| Worst slack, 5 percent derate (slack_slow, slack_fast) | 0 ns or more | 0.104 ns | fast Liberty corner | flow |
+| Worst slack, 5 percent derate (slack_slow, slack_fast) | 0 ns or more | 0.099 ns | fast Liberty corner | flow |
 | Switching point after the level-8 offset (threshold_error, own) | 0.13 LSB | 0.106 LSB | ss_1p08V_m40C | schematic |
-| Lowest LINE at level 16 (line_above_ground, own) | 0.05 V or more | 0.118 V | fs_1p08V_85C | extracted |
-| Highest OUT at level 16 (out_below_vdd, own) | 0.95 V | 0.873 V | ff_1p32V_85C | extracted |
-| Lowest OUT at level 16 (out_above_ground, own) | 0.05 V or more | 0.218 V | fs_1p08V_85C | extracted |
-| OUT error from fifteen floating W = 0 plates (floating_plates, own) | 0.05 LSB | 0.087 LSB, missed | ff_1p32V_85C | extracted |
+| Lowest LINE at level 16 (line_above_ground, own) | 0.05 V or more | 0.112 V | fs_1p08V_85C | extracted |
+| Highest OUT at level 16 (out_below_vdd, own) | 0.95 V | 0.876 V | ff_1p32V_85C | extracted |
+| Lowest OUT at level 16 (out_above_ground, own) | 0.05 V or more | 0.217 V | fs_1p08V_85C | extracted |
+| OUT error from fifteen selected W = 0 rows (floating_plates, own) | 0.05 LSB | 0.0017 LSB | fs_1p08V_85C | extracted |
+| Plate distance from VREF at the next sample, 3 sigma of 20 samples (plate_hold, own) | 1 mV | 0.157 mV | ss_1p08V_m40C | extracted |
+| Settling of OUT at the P sample, level 16, 3 sigma of 20 samples (settling, own) | 0.05 LSB | 0.011 LSB | ss_1p08V_m40C | extracted |
+| Change of VCM or VCMP between the first N and P samples after READY (wake_drift, own) | 1 mV | 0.270 mV | ss_1p08V_m40C | extracted |
 | Word lines or weights disturbed at wake-up (wake_isolation, own) | 0 | 0 | ff_1p32V_85C | extracted, logic as kit cells |
-| Charge step of a row against Cf/16 (revmac_array row_step, own) | 0.02 step | 0.0022 step | tt_1p20V_27C | extracted |
+| Noise at the decision, rms, estimate from .noise (noise, own) | 0.027 LSB | 0.0516 LSB, missed | ff_1p32V_85C | extracted |
+| Charge step of a row against Cf/16 (revmac_array row_step, own) | 0.02 step | 0.0019 step | ff_1p32V_85C | extracted |
 | DRC errors and LVS of the drawn array (revmac_array) | 0, match | 0, match | | layout |
 | Area of the drawn array (revmac_array.area_um2) | | 19355 um2 | | layout |
 
 The three planted faults of `signoff/revmac.toml` and the layout fault of
 the array were caught in the same run. Rows that are not met stand in
-`signoff/pending`, which CI prints: the floating-plate row at every corner
-(design notes, section 1.14), the stretch row of mismatch samples at
-sample 4 (section 2.13), the wake-up stretch row, because READY waits
-eight CLK edges after the release, and the sign-off time against its aim of
-30 minutes (section 4.2). The crossing runs, outside CI, are in the
-document "Revmac crossing runs".
+`signoff/pending`, which CI prints: the noise row at every corner, which
+three recorded attempts did not bring within its 0.027 LSB rms (design
+notes, section 6.6), and the sign-off time against its aim of 30 minutes
+(section 4.7). The crossing runs, outside CI, are in the document "Revmac
+crossing runs".
 
 ## 3 Use
 
