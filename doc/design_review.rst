@@ -267,6 +267,6 @@ reading of the column as it stood at commit bf4bf13.
        transients, shorter preambles in the power and standby benches, and
        the settings that were measured and not kept recorded (design notes,
        sections 4.3 and 4.4).
-     - The CI run named in the design notes, section 4.2, with the worker
-       minutes of each bench; open in the pending list while above 30
-       minutes.
+     - The CI runs named in the design notes, sections 4.2 and 4.7, with
+       the worker minutes of each bench; open in the pending list while
+       above 30 minutes.
