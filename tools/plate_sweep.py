@@ -9,17 +9,16 @@
 """
 import argparse
 import csv
-import os
 import pathlib
-import subprocess
 import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from revmac import spice  # noqa: E402
+
 TABLE = ROOT / "tables" / "plate_sweep.csv"
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech/ngspice/models"
-OSDI = PDK / "libs.tech/ngspice/osdi"
+MODELS = spice.PDK / "libs.tech/ngspice/models"
 
 CORNERS = {
     "tt_1p20V_27C":  ("tt", 1.20, 27),
@@ -144,19 +143,15 @@ def hold_deck(corner):
 
 def run(text):
     with tempfile.TemporaryDirectory() as work:
-        path = pathlib.Path(work) / "plate.sp"
-        path.write_text(text)
-        (pathlib.Path(work) / ".spiceinit").write_text(f"osdi {OSDI}/psp103.osdi\n")
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=work,
-                                capture_output=True, text=True, timeout=900)
+        log = spice.run(text, work, "plate", timeout=900)
     # the operating point's values first, then the transient's, each a row a device
     rows = {}
-    for line in result.stdout.splitlines():
+    for line in log.splitlines():
         if line.startswith(("OP ", "ROW ")):
             fields = line.split()
             rows.setdefault(fields[1], []).extend(float(value) for value in fields[2:])
     if not rows:
-        raise RuntimeError("ngspice gave no rows:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+        raise RuntimeError("ngspice gave no rows:\n" + log[-2000:])
     return rows
 
 
