@@ -353,11 +353,12 @@ Cycle   Phase     Action
 ======  ========  ============================================================
 
 The input lines fall as current ramps of one bias unit each, which take 20
-to 77 ns to reach 50 mV at the five corners. OUT has then settled to within
-0.02 LSB of its final value at the P sample at level 16, also over 20
-mismatch samples at ss (row ``settling``, mean plus 3 sigma), because the
-constant-gm core that sets the ramps and the OTA's current is sized so that
-its offsets move the current little (design notes, section 2.14).
+to 77 ns to reach 50 mV at the five corners without mismatch. OUT has then
+settled to within 0.02 LSB of its final value at the P sample at level 16
+(design notes, section 2.14, for those runs), and within 0.011 LSB at mean
+plus 3 sigma of 20 mismatch samples at ss in the CI run of section 5 (row
+``settling``), because the constant-gm core that sets the ramps and the
+OTA's current is sized so that its offsets move the current little.
 
 CODE is registered and DONE raised at the rising edge that ends cycle 7. A
 new START may follow at once. Weight reads and writes wait until no

@@ -510,7 +510,10 @@ figure, run on the working tree of the change that they describe.
    devices switched off (mm_ok = 0, diagnosis only) found the cause in the
    constant-gm core, where an offset between the pairs moves the unit
    current. Each line below is one 20-sample run at ss_1p08V_m40C with
-   ``signoff sim signoff/revmac.toml settling --samples 20``.
+   ``signoff sim signoff/revmac.toml settling --samples 20``, the first on
+   commit 2487bdc and the others on working trees of the core's variants
+   from it, with the floating-plate bit cell of that commit; the last is
+   the tree of commit 0c60a58.
 
    ==============================================  ==================  =========
    Core                                            Mean plus 3 sigma   Largest
@@ -529,15 +532,22 @@ figure, run on the working tree of the change that they describe.
    core sets I R near n UT ln K. xmn1 now carries 0.9 uA in two 1 um
    fingers, each still the 0.45 uA unit that the NMOS mirrors copy, and
    the PMOS pair doubles its current at L = 2 um. The PMOS mirrors on pb
-   (xmcs, xmbt) moved to the core's L of 2 um with the same ratios. With
+   (xmcs, xmbt) moved to the core's L of 2 um with the same ratios. A
+   first try with xmn1 as one finger of 2 um and xmn2 in fingers of 4 um
+   gave ramps about 15 percent slower at ss than the old core, because the
+   mirrors copy it with fingers of 1 um, whose threshold differs by the
+   narrow-width effect; fingers of 1 um in both mended it. With
    xmp at L = 4 um the start-up took 0.43 us at ss, because of the
    gate area on pb. The last line is kept: its rppd of 200 um puts the
    nominal ramps within 2 percent of the old core at the five corners
    (50.3 ns against 51.2 ns for the fastest row at ss), so LINE, OUT and
    the OTA see the old currents. The core costs 0.9 uA more, about 1.1 uW
-   at typical. The start-up bench gives 0.212 us at ss (0.288 us before);
-   the transfer bench gives INL 0.0069 step and full scale 0.549 V at ss,
-   LINE at least 0.121 V (fs), and the loopgain bench 74.9 degrees at sf.
+   at typical. On the tree of commit 0c60a58, with ``signoff sim`` and no
+   mismatch, the settling bench gives ramps of 20 to 77 ns and settling
+   errors of -0.012 to -0.006 LSB at the five corners, the start-up bench
+   0.212 us at ss (0.288 us before), the transfer bench INL 0.0069 step and
+   full scale 0.549 V at ss and LINE at least 0.121 V (fs, of tt, ss, ff
+   and fs), and the loopgain bench 74.9 degrees at sf.
 
    In the CI run of commit 20b1d89 the settling row gave 0.0112 LSB (mean
    plus 3 sigma of 20 samples at ss), and all 17 levels decoded in every
