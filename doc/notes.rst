@@ -534,9 +534,11 @@ figure, run on the working tree of the change that they describe.
    the PMOS pair doubles its current at L = 2 um. The PMOS mirrors on pb
    (xmcs, xmbt) moved to the core's L of 2 um with the same ratios. A
    first try with xmn1 as one finger of 2 um and xmn2 in fingers of 4 um
-   gave ramps about 15 percent slower at ss than the old core, because the
-   mirrors copy it with fingers of 1 um, whose threshold differs by the
-   narrow-width effect; fingers of 1 um in both mended it. With
+   (rppd 210 um) gave the fastest ramp 15 percent slower at ss than the
+   old core and 7 percent at tt, because the mirrors copy xmn1 with
+   fingers of 1 um, whose threshold differs by the narrow-width effect.
+   Fingers of 1 um in both brought ss to 6 percent, the same as tt, and
+   the shorter rppd the rest. With
    xmp at L = 4 um the start-up took 0.43 us at ss, because of the
    gate area on pb. The last line is kept: its rppd of 200 um puts the
    nominal ramps within 2 percent of the old core at the five corners
