@@ -197,8 +197,8 @@ module revmac_column #(
     always @(negedge clk)
         if (cmpen_a) begin
             level_lsb = (sample_p_v - sample_n_v) / LSB_V;
-            if (!sample_known || $isunknown({dac_a, trim})) dec <= 1'bx;
-            else                                            dec <= level_lsb > threshold_lsb(dac_a);
+            if (!sample_known || $isunknown(dac_a) || $isunknown(trim)) dec <= 1'bx;
+            else dec <= level_lsb > threshold_lsb(dac_a);
         end
 
     initial dec = 1'b0;

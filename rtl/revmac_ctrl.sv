@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// revmac_ctrl.sv -- phase sequencer, SAR register and weight access
+// revmac_ctrl.sv -- phase sequencer, SAR register, accumulator, weight access
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -14,6 +14,7 @@ module revmac_ctrl (
     input  logic        re,
     input  logic        dec,
     input  logic        sense,
+    input  logic [2:0]  ibits,
 
     output logic        rst,
     output logic        smpn,
@@ -29,7 +30,9 @@ module revmac_ctrl (
     output logic        rdata,
     output logic [4:0]  code,
     output logic        done,
-    output logic        ready
+    output logic        ready,
+    output logic [12:0] sum,
+    output logic        xnext
 );
 
     // ------------------------------------------------------------ ready
@@ -40,19 +43,27 @@ module revmac_ctrl (
     assign ready = rst_n;
 
     // ------------------------------------------------------------ phase sequencer
-    // phase counts cycles 0 to 7 of an operation while busy is set. Every phase
-    // output is registered from the next state, so none can glitch.
+    // phase counts cycles 0 to 7 of a plane while busy is set, and planes_left the
+    // planes still to come after it. Every phase output is registered from the next
+    // state, so none can glitch. START, X and IBITS are taken at the edge that begins
+    // an operation; each further plane is taken from X at the edge that ends the
+    // plane before, and START is not looked at until the last plane's cycle 7.
     logic        busy, busy_next;
     logic [2:0]  phase, phase_next;
+    logic [2:0]  planes_left;
     logic [15:0] x_held;
-    logic        begin_op;
+    logic        plane_end, last_plane, begin_op, next_plane, take_x;
 
-    assign begin_op = start && (!busy || phase == 3'd7);
+    assign plane_end  = busy && phase == 3'd7;
+    assign last_plane = planes_left == 3'd0;
+    assign begin_op   = start && (!busy || (plane_end && last_plane));
+    assign next_plane = plane_end && !last_plane;
+    assign take_x     = begin_op || next_plane;
 
     always_comb begin
         busy_next  = busy && phase != 3'd7;
         phase_next = phase + 3'd1;
-        if (begin_op) begin
+        if (take_x) begin
             busy_next  = 1'b1;
             phase_next = 3'd0;
         end
@@ -60,17 +71,28 @@ module revmac_ctrl (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            busy   <= 1'b0;
-            phase  <= 3'd0;
-            x_held <= '0;
+            busy        <= 1'b0;
+            phase       <= 3'd0;
+            planes_left <= 3'd0;
+            x_held      <= '0;
         end else begin
             busy  <= busy_next;
             phase <= busy_next ? phase_next : 3'd0;
-            if (begin_op) x_held <= x;
+            if (begin_op)        planes_left <= ibits;
+            else if (next_plane) planes_left <= planes_left - 3'd1;
+            if (take_x) x_held <= x;
         end
 
+    // the host may put the next plane on X from this edge on
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) xnext <= 1'b0;
+        else        xnext <= (begin_op && ibits != 3'd0) || (next_plane && planes_left != 3'd1);
+
     // ------------------------------------------------------------ SAR register
-    logic [4:0] trial;
+    logic [4:0] trial, result;
+
+    // dec high: the level lies above the trial threshold, so the bit stays
+    assign result = dec ? dac : dac & ~trial;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -84,19 +106,50 @@ module revmac_ctrl (
                 dac   <= 5'b10000;
                 trial <= 5'b10000;
             end else if (busy && phase >= 3'd3) begin
-                // dec high: the level lies above the trial threshold, so the bit stays
-                dac   <= (dec ? dac : dac & ~trial) | (trial >> 1);
+                dac   <= result | (trial >> 1);
                 trial <= trial >> 1;
                 // The register rests at 10000, because side N's bottom plates
                 // follow it from the N sample on.
                 if (phase == 3'd7) begin
-                    code  <= dec ? dac : dac & ~trial;
-                    done  <= 1'b1;
+                    code  <= result;
+                    done  <= last_plane;
                     dac   <= 5'b10000;
                     trial <= 5'b10000;
                 end
             end
         end
+
+    // ------------------------------------------------------------ plane accumulator
+    // SUM = 2 SUM + level after each plane, most significant plane first. A plane's
+    // level is its code less 8, held to 0..16, so SUM stays within 0..4080 and
+    // SUM[12] is always low. Only a multi-bit operation enables the register, and
+    // the result holds until the first plane of the next one ends.
+    logic        multi, first_plane;
+    logic [4:0]  level;
+    logic [11:0] total;
+
+    always_comb
+        if (result < 5'd8)       level = 5'd0;
+        else if (result > 5'd24) level = 5'd16;
+        else                     level = result - 5'd8;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            multi       <= 1'b0;
+            first_plane <= 1'b0;
+            total       <= '0;
+        end else begin
+            if (multi && plane_end)
+                total <= (first_plane ? 12'd0 : {total[10:0], 1'b0}) + 12'(level);
+            if (begin_op) begin
+                multi       <= ibits != 3'd0;
+                first_plane <= ibits != 3'd0;
+            end else if (plane_end) begin
+                first_plane <= 1'b0;
+            end
+        end
+
+    assign sum = {1'b0, total};
 
     // ------------------------------------------------------------ sampling and reset
     // Both CDACs track while idle and in cycle 0. The OTA reset is closed while

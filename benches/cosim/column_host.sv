@@ -23,6 +23,8 @@ module column_host #(
     input  logic        ready,
     input  logic        done,
     input  logic [4:0]  code,
+    input  logic [12:0] sum,
+    input  logic        xnext,
     output logic        start,
     output logic [15:0] x,
     output logic [3:0]  trim,
@@ -30,6 +32,7 @@ module column_host #(
     output logic        wdata,
     output logic        we,
     output logic        re,
+    output logic [2:0]  ibits,
     output logic        finished
 );
 
@@ -171,6 +174,7 @@ module column_host #(
         wdata    = 1'b0;
         we       = 1'b0;
         re       = 1'b0;
+        ibits    = 3'd0;
         finished = 1'b0;
         step     = 0;
         searching = 0;
@@ -231,6 +235,7 @@ module column_top (
     input  logic        re,
     input  logic        dec,
     input  logic        sense,
+    input  logic [2:0]  ibits,
 
     output logic        rst,
     output logic        smpn,
@@ -247,6 +252,8 @@ module column_top (
     output logic [4:0]  code,
     output logic        done,
     output logic        ready,
+    output logic [12:0] sum,
+    output logic        xnext,
 
     output logic        host_start,
     output logic [15:0] host_x,
@@ -255,15 +262,17 @@ module column_top (
     output logic        host_wdata,
     output logic        host_we,
     output logic        host_re,
+    output logic [2:0]  host_ibits,
     output logic        host_finished
 );
 
     revmac_ctrl ctrl (.*);
 
     column_host host (
-        .clk, .ready, .done, .code,
+        .clk, .ready, .done, .code, .sum, .xnext,
         .start(host_start), .x(host_x), .trim(host_trim), .waddr(host_waddr),
-        .wdata(host_wdata), .we(host_we), .re(host_re), .finished(host_finished)
+        .wdata(host_wdata), .we(host_we), .re(host_re), .ibits(host_ibits),
+        .finished(host_finished)
     );
 
 endmodule

@@ -28,11 +28,13 @@ module model_tb #(
     logic        dec, sense, awake, rstl;
     logic [4:0]  dac, code;
     logic [15:0] sel, wle;
+    logic [12:0] sum;
+    logic        xnext;
 
     revmac_ctrl ctrl (
         .clk, .rst_n(rstl), .start, .x, .waddr, .wdata, .we, .re, .dec, .sense,
-        .rst, .smpn, .smpp, .cmpen, .dac, .sel, .wle, .wen, .wbit, .pchb, .sae, .rdata,
-        .code, .done, .ready
+        .ibits(3'd0), .rst, .smpn, .smpp, .cmpen, .dac, .sel, .wle, .wen, .wbit, .pchb,
+        .sae, .rdata, .code, .done, .ready, .sum, .xnext
     );
 
     revmac_column #(

@@ -11,10 +11,13 @@ module reset_tb;
     logic [15:0] x = 16'h5A3C;
     logic [3:0]  waddr = 4'd0;
     logic        wdata = 1'b0, we = 1'b0, re = 1'b0, dec = 1'b0, sense = 1'b0;
+    logic [2:0]  ibits = 3'd0;
 
     logic        rst, smpn, smpp, cmpen, wen, wbit, pchb, sae, rdata, done, ready;
     logic [4:0]  dac, code;
     logic [15:0] sel, wle;
+    logic [12:0] sum;
+    logic        xnext;
 
     revmac_ctrl dut (.*);
 

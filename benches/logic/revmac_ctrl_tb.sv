@@ -26,16 +26,19 @@ module revmac_ctrl_tb;
     logic [3:0]  waddr = '0;
     logic        wdata = 1'b0, we = 1'b0, re = 1'b0;
     logic [3:0]  trim = 4'd8;
+    logic [2:0]  ibits = 3'd0;
 
     logic        rst, smpn, smpp, cmpen, wen, wbit, pchb, sae, rdata, done, ready;
     logic        dec, sense, awake, rstl;
     logic [4:0]  dac, code;
     logic [15:0] sel, wle;
+    logic [12:0] sum;
+    logic        xnext;
 
     revmac_ctrl ctrl (
-        .clk, .rst_n(rstl), .start, .x, .waddr, .wdata, .we, .re, .dec, .sense,
+        .clk, .rst_n(rstl), .start, .x, .waddr, .wdata, .we, .re, .dec, .sense, .ibits,
         .rst, .smpn, .smpp, .cmpen, .dac, .sel, .wle, .wen, .wbit, .pchb, .sae, .rdata,
-        .code, .done, .ready
+        .code, .done, .ready, .sum, .xnext
     );
 
     revmac_column col (
