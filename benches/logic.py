@@ -3,9 +3,10 @@
 # logic.py -- self-checking bench of revmac_ctrl around the model
 # ----------------------------------------------------------------------------
 """Compiles revmac_ctrl, the real-number model of the column and the
-self-checking testbench in Icarus, runs it and prints the failed checks and
-the checked conversions. A compile error, a crash, a time-out, a missing or
-repeated figure and any line that is neither a figure nor a miss fail."""
+self-checking testbench in Icarus, runs it and prints the failed checks, the
+checked single-bit conversions and the checked multi-bit operations. A compile
+error, a crash, a time-out, a missing or repeated figure and any line that is
+neither a figure nor a miss fail."""
 import pathlib
 import re
 import sys
@@ -15,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 from revmac import icarus  # noqa: E402
 
 SOURCES = ("rtl/revmac_ctrl.sv", "model/revmac_column.sv", "benches/logic/revmac_ctrl_tb.sv")
-NAMES = ("failures", "conversions")
-FIGURE = re.compile(r"^(failures|conversions) = (\d+)$")
+NAMES = ("failures", "conversions", "multibit_operations")
+FIGURE = re.compile(r"^(failures|conversions|multibit_operations) = (\d+)$")
 # one line for each failed check, up to the testbench's own limit
 MISS = re.compile(r"^miss: \S.*$")
 

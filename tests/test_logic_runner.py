@@ -14,31 +14,44 @@ SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/log
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-FINISH = "benches/logic/revmac_ctrl_tb.sv:443: $finish called at 12396750000 (1ps)"
+FINISH = "benches/logic/revmac_ctrl_tb.sv:772: $finish called at 76117000000 (1ps)"
+FIGURES = "failures = 0\nconversions = 12105\nmultibit_operations = 11401\n"
 
 
 def test_known_figures():
-    figures, misses = bench.parse(f"failures = 0\nconversions = 10601\n{FINISH}\n")
-    assert figures == {"failures": 0, "conversions": 10601}
+    figures, misses = bench.parse(f"{FIGURES}{FINISH}\n")
+    assert figures == {"failures": 0, "conversions": 12105, "multibit_operations": 11401}
     assert misses == []
+
+
+def test_figures_in_any_order():
+    figures, _ = bench.parse("multibit_operations = 7\nconversions = 3\nfailures = 1\n"
+                             "miss: XNEXT without a plane to come at 10.0 ns\n")
+    assert figures == {"failures": 1, "conversions": 3, "multibit_operations": 7}
 
 
 def test_miss_lines_are_notes():
     output = ("miss: DONE missing after a result at 96625.0 ns\n"
-              "miss: CODE 9, expected 8 at 97625.0 ns\n"
-              "failures = 3\nconversions = 10601\n")
+              "miss: SUM 16 at DONE, planes give 24 at 12397625.0 ns\n"
+              "failures = 3\nconversions = 12105\nmultibit_operations = 11401\n")
     figures, misses = bench.parse(output)
     assert figures["failures"] == 3
     assert len(misses) == 2
 
 
 @pytest.mark.parametrize("output", [
-    "failures = 0\n",
-    "conversions = 10601\n",
-    "failures = none\nconversions = 10601\n",
-    "failures = 0\nconversions = 10601\nconversions = 10601\n",
-    "failures = 0\nconversions = 10601\nFATAL: revmac_ctrl_tb: no end after 100 ms\n",
-    "miss: READY fell without PD or RST_N at 10.0 ns\nfailures = 0\nconversions = 10601\n",
+    "failures = 0\nconversions = 12105\n",
+    "failures = 0\nmultibit_operations = 11401\n",
+    "conversions = 12105\nmultibit_operations = 11401\n",
+    "failures = none\nconversions = 12105\nmultibit_operations = 11401\n",
+    "failures = 0\nconversions = 12105\nmultibit_operations = -5\n",
+    "failures = 0\nconversions = 12105\nmultibit_operations = 11401 planes\n",
+    "failures = 0\nconversions = 12105\nmultibit_operations =\n",
+    FIGURES + "conversions = 12105\n",
+    FIGURES + "multibit_operations = 11401\n",
+    FIGURES + "multibit_operations = 0\n",
+    FIGURES + "FATAL: revmac_ctrl_tb: no end after 200 ms\n",
+    "miss: READY fell without PD or RST_N at 10.0 ns\n" + FIGURES,
     "",
 ])
 def test_bad_output_fails(output):

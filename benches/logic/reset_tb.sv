@@ -28,9 +28,9 @@ module reset_tb;
     int unknown = 0;
 
     task automatic check(input string when);
-        logic [80:0] outputs;
+        logic [94:0] outputs;
         outputs = {rst, smpn, smpp, cmpen, dac, sel, wle, wen, wbit, pchb, sae, rdata, code,
-                   done, ready};
+                   done, ready, sum, xnext};
         checks++;
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if ($isunknown(outputs[bit_index])) begin
@@ -57,15 +57,35 @@ module reset_tb;
         @(negedge clk) start = 1'b0;
         repeat (10) begin @(posedge clk); #1 check("in an operation"); end
 
-        // power-down in mid-operation: the column's synchroniser clears rst_n at
-        // once and releases it after a falling edge
-        @(negedge clk) start = 1'b1;
-        repeat (3) @(posedge clk);
+        // six planes, IBITS changed once the operation is under way
+        @(negedge clk) begin
+            start = 1'b1;
+            ibits = 3'd5;
+        end
+        @(negedge clk) begin
+            start = 1'b0;
+            ibits = 3'd2;
+        end
+        repeat (52) begin @(posedge clk); #1 check("in a multi-bit operation"); end
+
+        // power-down in cycle 3 of the fourth of eight planes: the column's
+        // synchroniser clears rst_n at once and releases it after a falling edge
+        @(negedge clk) begin
+            start = 1'b1;
+            ibits = 3'd7;
+        end
+        repeat (8 * 3 + 4) @(posedge clk);
         #20 rst_n = 1'b0;
         #1 check("at power-down");
         #1000 check("in power-down");
+
+        // START, held through the wake-up, begins operations of three planes
+        ibits = 3'd2;
         @(negedge clk) rst_n = 1'b1;
         repeat (12) begin @(posedge clk); #1 check("after wake"); end
+        repeat (30) begin @(posedge clk); #1 check("in a multi-bit operation after wake"); end
+        @(negedge clk) start = 1'b0;
+        repeat (30) begin @(posedge clk); #1 check("after the operations"); end
 
         // reset asserted asynchronously between edges
         #30 rst_n = 1'b0;
