@@ -11,6 +11,11 @@ The step run is the transfer deck's circuit with two operations, level 0 and
 level 16. The thresholds deck gives the switching points and, from a last
 bisection at a second trim code, the trim step. The transfer deck runs with
 the OUT samples of each level echoed after its own figures.
+
+A last Icarus run, with the same parameters, thresholds and trim code, puts
+multi-bit operations of one to eight planes back to back and counts those whose
+SUM differs from the testbench's own sum. A single-plane operation must leave
+SUM as it was.
 """
 import os
 import pathlib
@@ -30,6 +35,10 @@ ROWS = 16
 TRIM_CODE = 12
 TRIM_WINDOW_LSB = 1.5
 RTL = ["rtl/revmac_ctrl.sv", "model/revmac_column.sv", "benches/logic/model_tb.sv"]
+MULTIBIT_RTL = ["rtl/revmac_ctrl.sv", "model/revmac_column.sv", "benches/logic/multibit_tb.sv"]
+# A multiple of 64, so every group of operations between weight changes is whole.
+# 8192 operations took 10 to 19 s of CPU in Icarus.
+OPERATIONS = 8192
 
 
 # ---------------------------------------------------------------- decks
@@ -111,13 +120,26 @@ def transfer_deck(header, netlist):
 
 
 # ---------------------------------------------------------------- model run
+def overrides(top, parameters, trim):
+    values = {f"{top}.{name.upper()}": repr(float(value)) for name, value in parameters.items()}
+    values[f"{top}.TRIM"] = str(int(trim))
+    return values
+
+
 def run_model(workdir, parameters, trim):
-    values = {f"model_tb.{name.upper()}": repr(float(value)) for name, value in parameters.items()}
-    values["model_tb.TRIM"] = str(int(trim))
-    stdout = icarus.simulate([ROOT / path for path in RTL], workdir, "model_tb", values,
+    stdout = icarus.simulate([ROOT / path for path in RTL], workdir, "model_tb",
+                             overrides("model_tb", parameters, trim),
                              [f"+thresholds={workdir / 'thresholds.txt'}"])
     icarus.split(stdout, model.MODEL_LINE, names=[str(level) for level in range(LEVELS)])
     return model.read_model_levels(stdout)
+
+
+def run_multibit(workdir, parameters, trim):
+    values = overrides("multibit_tb", parameters, trim)
+    values["multibit_tb.OPERATIONS"] = str(OPERATIONS)
+    stdout = icarus.simulate([ROOT / path for path in MULTIBIT_RTL], workdir, "multibit_tb",
+                             values, [f"+thresholds={workdir / 'thresholds.txt'}"])
+    return model.read_multibit(stdout, OPERATIONS)
 
 
 def main():
@@ -185,6 +207,7 @@ def main():
     modelled = [levels[level][1] for level in range(LEVELS)]
     error, worst = model.max_error(transistor, modelled)
     wrong = [level for level in range(LEVELS) if levels[level][0] != level + model.FIRST_CODE]
+    sums, misses = run_multibit(workdir, parameters, trim)
 
     # ------------------------------------------------------------ figures
     print(f"max_error_steps = {error:.4f}")
@@ -199,6 +222,10 @@ def main():
     print(f"trim_code = {trim}")
     for name in ("step_v", "offset_v", "vcm_v", "tau_ns", "slew_v_per_ns", "trim_step_lsb"):
         print(f"{name} = {parameters[name]:.6g}")
+    for line in misses:
+        print(line, file=sys.stderr)
+    for name in model.MULTIBIT_NAMES:
+        print(f"{name} = {sums[name]}")
     return 0
 
 

@@ -7,6 +7,8 @@ import re
 
 import numpy as np
 
+from revmac import icarus
+
 LEVELS = 17
 FIRST_CODE = 8
 TRIM_CODES = 16
@@ -14,6 +16,9 @@ TRIM_MID = 8
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 MODEL_LINE = re.compile(r"^level (\d+) code (\S+) out_p (\S+) out_n (\S+)$")
+MULTIBIT_NAMES = ("multibit_operations", "sum_errors", "sum_worst_error")
+MULTIBIT_FIGURE = re.compile(r"^(multibit_operations|sum_errors|sum_worst_error) = (\d+)$")
+MULTIBIT_MISS = re.compile(r"^miss: operation \d+ of \d+ planes \S.*$")
 
 # ---------------------------------------------------------------- settling windows
 # The select edge kicks OUT by a few mV within the first nanoseconds, so the slew
@@ -103,6 +108,26 @@ def read_model_levels(text):
     if missing:
         raise ModelError(f"model_tb: no result for levels {missing}")
     return levels
+
+
+def read_multibit(text, operations):
+    """({figure: count}, miss lines) of multibit_tb, which must have checked
+    exactly operations. Any line that is neither a figure nor a miss fails, as
+    do a missing or repeated figure."""
+    figures, misses = icarus.split(text, MULTIBIT_FIGURE, [MULTIBIT_MISS], MULTIBIT_NAMES)
+    figures = icarus.counts(figures)
+    misses = [line for line in misses if MULTIBIT_MISS.match(line)]
+    if figures["multibit_operations"] != operations:
+        raise ModelError(f"multibit_tb: {figures['multibit_operations']} of {operations} "
+                         "operations checked")
+    if figures["sum_errors"] > operations:
+        raise ModelError(f"multibit_tb: {figures['sum_errors']} errors in {operations} operations")
+    if (figures["sum_errors"] == 0) != (figures["sum_worst_error"] == 0):
+        raise ModelError(f"multibit_tb: {figures['sum_errors']} errors with a worst error of "
+                         f"{figures['sum_worst_error']}")
+    if len(misses) > figures["sum_errors"] or (figures["sum_errors"] > 0 and not misses):
+        raise ModelError(f"multibit_tb: {len(misses)} miss lines for {figures['sum_errors']} errors")
+    return figures, misses
 
 
 # ---------------------------------------------------------------- settling
