@@ -198,9 +198,9 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
         options += " rshunt=1e12"
     lines += ["", extra, "", f".option {options}",
               ".control", "set num_threads=1",
-              f"save {' '.join(saves)}" if saves else "",
               # the host raises finished after its last result
               "stop when v(finished) > 0.5" if logic == "host" else "",
+              f"save {' '.join(saves)}" if saves else "",
               # the step between edges is capped at max_step_ns, not at tstep
               f"tran 1n {stop_ns}n 0 {max_step_ns}n uic",
               control, ".endc", ".end", ""]

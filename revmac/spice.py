@@ -34,7 +34,8 @@ def prepare(deck_text, workdir, name):
 
 
 # a transient that a "stop when" condition of the deck ended on purpose
-STOPPED = re.compile(r"^\d+ : condition met: stop\s+when ")
+# ngspice drops the space before the colon from stop number 10 on
+STOPPED = re.compile(r"^\d+\s*: condition met: stop\s+when ")
 
 
 def check(deck, returncode, log):

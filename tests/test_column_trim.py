@@ -61,10 +61,11 @@ CODES = [16, 15, 16, 16, 17, 16, 16, 8, 24]
 
 
 def test_host_lines_read_back():
-    trials, window, levels = bench.read_host(LINES, CODES)
+    trials, window, levels, macs = bench.read_host(LINES, CODES)
     assert trials[:2] == [(8, 16), (4, 15)] and len(trials) == 7
     assert window == (5, 11, 8)
     assert levels == [(0, 8), (16, 24)]
+    assert macs == []
 
 
 @pytest.mark.parametrize("codes", [CODES[:-1], CODES + [16], CODES[:7] + [9, 24]])

@@ -75,3 +75,13 @@ def test_stop_condition_ends_a_transient(tmp_path):
     log = "Circuit: stop\ntran simulation interrupted\n"
     with pytest.raises(spice.SpiceError, match="interrupted"):
         spice.check(tmp_path / "stop.sp", 0, log)
+
+
+def test_stop_numbered_past_nine_ends_a_transient(tmp_path):
+    """From its tenth save or stop on, ngspice prints the stop's number with no space
+    before the colon; that transient passes too."""
+    saves = " ".join(f"v(n{index})" for index in range(12))
+    nodes = "\n".join(f"r{index} a n{index} 1k\nc{index} n{index} 0 1p" for index in range(12))
+    text = (f"stop\nv1 a 0 pwl(0 0 10n 1)\n{nodes}\n.control\nsave {saves} v(a)\n"
+            "stop when v(a) > 0.5\ntran 0.1n 20n\necho done\n.endc\n.end\n")
+    assert "done" in spice.run(text, tmp_path, "stop")

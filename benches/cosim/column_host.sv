@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// column_host.sv -- bench host of the column bench: trim search, levels
+// column_host.sv -- bench host of the column bench: trim, levels, MAC
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -8,6 +8,8 @@
 //   1  trim search on level 8 with input word X
 //   2  one operation at a level with input word X
 //   3  weight write, data bit and row
+//   4  first plane of a multi-bit operation, its level and input word X
+//   5  next plane of that operation, its level and input word X
 //   0  end of the plan
 // Operations run back to back with START held high. X for the next operation
 // is set at the falling edge inside cycle 7 of the one before, and TRIM at the
@@ -15,6 +17,13 @@
 // is still in reset and both CDAC sides track. Every host event falls on a CLK
 // edge, because a delay inside d_cosim's Icarus run reversed its time once
 // when ngspice rejected a step.
+//
+// A kind 4 step and the kind 5 steps after it are the planes of one multi-bit
+// operation, most significant first, and IBITS is their count less one. IBITS
+// and START are set with plane 0 and held until the last plane's cycle 7, so
+// the control must ignore both in between. Each further plane is put on X at
+// the falling edge after the rising edge that raised XNEXT. CODE is read after
+// each plane's end edge, and SUM with DONE after the last.
 module column_host #(
     parameter int    STEPS       = 64,
     parameter int    TRIM_LEVEL  = 8
@@ -165,6 +174,53 @@ module column_host #(
         end
     endtask
 
+    // ------------------------------------------------------------ multi-bit operation
+    task automatic run_planes();
+        int first, planes;
+        first  = step;
+        planes = 1;
+        while (planes < 8 && kind_of(first + planes) == 4'd5) planes++;
+        if (kind_of(first + planes) == 4'd5) begin
+            $display("column_host: more than 8 planes from step %0d", first);
+            stop();
+        end
+        step += planes;
+
+        ibits = 3'(planes - 1);
+        x     = plan[first][15:0];
+        start = 1'b1;
+        for (int plane = 0; plane <= planes; plane++) begin
+            // the rising edge that ends the plane before and takes this one
+            @(posedge clk);
+            @(negedge clk);
+            if (plane > 0) begin
+                if (done !== (plane == planes)) begin
+                    $display("column_host: DONE %b after plane %0d of %0d at %0t",
+                             done, plane - 1, planes, $time);
+                    stop();
+                end
+                $display("column_host: plane %0d level %0d code %0d", plane - 1,
+                         plan[first + plane - 1][20:16], code);
+            end
+            if (plane == planes) break;
+
+            if (xnext !== (plane < planes - 1)) begin
+                $display("column_host: XNEXT %b after plane %0d was taken at %0t",
+                         xnext, plane, $time);
+                stop();
+            end
+            if (plane < planes - 1) x = plan[first + plane + 1][15:0];
+
+            repeat (7) @(posedge clk);
+            @(negedge clk);
+            if (plane == planes - 1) begin
+                start = 1'b0;
+                ibits = 3'd0;
+            end
+        end
+        $display("column_host: sum %0d", sum);
+    endtask
+
     initial begin
         $readmemh("plan.hex", plan);
         start    = 1'b0;
@@ -209,6 +265,9 @@ module column_host #(
                 @(negedge clk);
                 $display("column_host: write row %0d to %0d", plan[step][3:0], plan[step][16]);
                 step++;
+            end else if (kind == 4'd4) begin
+                run_planes();
+                @(negedge clk);
             end else begin
                 $display("column_host: unknown step %h", plan[step]);
                 stop();

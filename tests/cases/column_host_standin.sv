@@ -4,9 +4,9 @@
 `timescale 1ns / 1ps
 
 // revmac_ctrl with a stand-in comparator: the SAR register takes DEC from a
-// level set by the operation's input word and TRIM. A trial word converts to
-// code 15 below the window LOW to HIGH, 16 inside it and 17 above it; any
-// other word converts to the popcount of X and W plus 8. Writes set W.
+// level set by the selected rows and TRIM. A trial word converts to code 15
+// below the window LOW to HIGH, 16 inside it and 17 above it; any other word
+// converts to the popcount of the selected rows and W plus 8. Writes set W.
 module column_host_standin #(
     parameter int          LOW         = 5,
     parameter int          HIGH        = 11,
@@ -20,6 +20,9 @@ module column_host_standin #(
     logic start, wdata, we, re, finished;
     logic [15:0] x, x_taken;
     logic [3:0] trim, waddr;
+    logic [2:0] ibits;
+    logic [12:0] sum;
+    logic xnext;
     logic [15:0] weights = WEIGHTS, counted;
     int level;
 
@@ -37,9 +40,10 @@ module column_host_standin #(
     revmac_ctrl ctrl (.*);
     column_host host (.*);
 
-    // the level in half steps, taken when the N sample closes
-    always @(negedge smpn) begin
-        x_taken = x;
+    // The level in half steps is taken from the input lines when the P sample
+    // closes, because the host changes X during a multi-bit operation's planes.
+    always @(negedge smpp) begin
+        x_taken = sel;
         if (x_taken == TRIAL_WORD)
             level = trim < LOW ? 2 * 7 : trim > HIGH ? 2 * 9 : 2 * 8;
         else begin
@@ -53,6 +57,7 @@ module column_host_standin #(
     assign dec = level > 2 * (int'(dac) - 8) - 1;
 
     always @(posedge finished) begin
+        $display("standin: finished at %0t", $time);
         #10 $finish;
     end
 endmodule
