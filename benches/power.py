@@ -42,12 +42,12 @@ def main():
         end + PERIOD_NS, weights=WEIGHTS, logic="cells", saves=saves,
         control=control)
     # The deck collapsed at tt with the 5 ns step in every run so far (design
-    # notes 2.12), after about nine minutes, so it starts with the 2 ns step.
-    # With START at 1125 ns the deck collapsed at VREF at 3.57 us with Sparse
-    # and the 2 ns step. KLU completed with the 2 ns and the 1 ns step and gave
-    # the codes and power of Sparse at 1250 ns in 0.73 of its CPU time.
+    # notes 2.12). With the control's accumulator it collapsed with KLU and the
+    # 2 ns step too, at 2.943 us after 35 to 42 CPU minutes, with and without
+    # a decoupling capacitor on VREF (notes 7.4), so it starts with the 1 ns step.
     klu = "method=gear reltol=1e-4 klu"
-    variants = [{"options": klu, "max_step_ns": 2}, {"options": klu, "max_step_ns": 1}]
+    sparse = "method=gear reltol=1e-4"
+    variants = [{"options": klu, "max_step_ns": 1}, {"options": sparse, "max_step_ns": 2}]
     spice.run_options(make_deck, workdir / "power", "power", variants)
     waves = column.read_columns(workdir / "power" / "supply.txt")
 

@@ -13,7 +13,9 @@ input line IL when W = 1, the other holds it at VREF when W = 0, so no plate
 floats. An input X = 1 switches the compute capacitor of its row from VREF
 to ground when the row holds W = 1, a folded-cascode charge amplifier
 integrates the charge, and a 5-bit SAR converts the output step. The result
-is CODE = popcount(X AND W) + 8.
+is CODE = popcount(X AND W) + 8. In the multi-bit mode the inputs are
+unsigned numbers of 2 to 8 bits, one bit plane an operation, and the control
+accumulates the planes into SUM (section 13).
 
 The column runs from 1.08 V to 1.32 V and from -40 C to 85 C with sg13_lv
 transistors only. The compute capacitors and the SAR share the bench
@@ -32,7 +34,7 @@ The blocks and their main signals are shown below.
                                                                                           |
     TRIM[3:0] -> revmac_comparator <- top plates <- revmac_cdac (P and N) <---------------+
     PD -> revmac_bias (constant gm, start-up, VCM, VCMP) -> OTA, CDAC, IL ramps
-    CLK, START, RST_N -> revmac_ctrl (SystemVerilog) -> CODE[4:0], DONE, READY
+    CLK, START, RST_N, IBITS -> revmac_ctrl (SystemVerilog) -> CODE[4:0], DONE, READY, SUM, XNEXT
 
 The analog blocks are SPICE subcircuits in ``cells/``, wired with the
 kit-cell switch drivers, the always-on isolation gates and the PMOS header
@@ -53,8 +55,11 @@ RST_N          input      reset of the logic, active low, asynchronous
                           assertion, release taken on CLK
 PD             input      power-down, active high, asynchronous; weights kept
 START          input      starts one operation at the next rising edge, where
-                          X is latched
-X[15:0]        input      binary inputs
+                          X and IBITS are latched
+X[15:0]        input      binary inputs, or one bit plane of the inputs in the
+                          multi-bit mode
+IBITS[2:0]     input      bit planes of the operation minus one, taken with
+                          START; 0 is the single-bit operation
 WADDR[3:0]     input      row of a weight access
 WDATA          input      weight to write
 WE, RE         input      weight write and read of one row, two CLK cycles
@@ -63,10 +68,15 @@ WE, RE         input      weight write and read of one row, two CLK cycles
                           dropped
 RDATA          output     weight read back, valid one cycle after the access
 TRIM[3:0]      input      comparator offset trim, offset binary, 8 is zero
-CODE[4:0]      output     result, level + 8
-DONE           output     high for one cycle after every result
+CODE[4:0]      output     result, level + 8, after every operation or plane
+DONE           output     high for one cycle after every result, after the
+                          last plane in the multi-bit mode
 READY          output     high from the second CLK edge after the later
                           release of PD and RST_N
+SUM[12:0]      output     multi-bit result, valid with DONE after the last
+                          plane
+XNEXT          output     high for one cycle after a plane is taken when
+                          another plane follows
 =============  =========  ===================================================
 
 4 Operating conditions
@@ -485,7 +495,11 @@ parameters. It covers the 17 levels under several weight patterns, 10,000
 conversions of seeded random inputs and weights, a weight access asked
 during an operation, equal results back to back, PD and RST_N in mid-operation
 with CLK stopped, START held high, back-to-back writes of alternating data,
-and a write and a read of every row.
+and a write and a read of every row. For the multi-bit mode it checks SUM,
+DONE, XNEXT and every plane's CODE at each edge, over every width after every
+other, back to back and with gaps, with START, IBITS, X and weight accesses
+asked in mid-operation, PD and RST_N in the first, second and last plane with
+CLK running and stopped, and planes forced to codes 0 and 31.
 
 .. figure:: plots/transfer.png
 
@@ -570,7 +584,79 @@ at every corner, so the miss costs no code, but it takes
 The figures come from the CI run named in section 5 (schematic, array
 extracted), without mismatch samples.
 
-13 Open items
+13 Multi-bit operation
+----------------------
+
+In the multi-bit mode each input is an unsigned number of B bits, B = 2 to
+8, and one START runs B operations back to back, one for each bit plane of
+the sixteen inputs, most significant plane first. The analog column is the
+same as in the single-bit operation, and each plane is one operation of
+section 6. The control accumulates the planes, so that after the last one
+
+    SUM = sum over k of 2^k popcount(X_k AND W),  k = 0 to B - 1,
+
+where X_k is plane k of the inputs. SUM lies between 0 and 16 (2^B - 1),
+at most 4080 for B = 8, so SUM[12] is always low. A B-bit MAC takes B
+microseconds at 8 MHz.
+
+The timing counts rising CLK edges from the edge E that takes START.
+
+==============  =============================================================
+Edge            Event
+==============  =============================================================
+E               START, IBITS and plane B - 1 taken from X
+E to E + 1      XNEXT high: the next plane may be put on X
+E + 8k          plane B - 1 - k taken from X (k = 1 to B - 1), the code of
+                the plane before registered on CODE and added into SUM, and
+                XNEXT high for the next cycle if another plane follows
+E + 8B          code of the last plane on CODE, SUM final, DONE high for one
+                cycle
+==============  =============================================================
+
+After each plane SUM = 2 SUM + level, where level is the plane's CODE less 8,
+and the first plane gives SUM = level. A popcount lies between 0 and 16, so a
+plane code below 8 enters SUM as 0 and a code above 24 as 16. One plane read
+one level wrong moves SUM by 2^k. SUM holds its result until the first
+plane of the next multi-bit operation ends. A single-bit operation
+(IBITS = 0) leaves SUM unchanged and XNEXT low, and its CODE, DONE and READY
+are exactly those of section 6. The accumulator is enabled only in the
+mode.
+
+The table gives what other inputs do during a multi-bit operation.
+
+=====================  ======================================================
+Input                  Effect
+=====================  ======================================================
+START                  taken only in the last plane's cycle 7, so START held
+                       high runs operations back to back
+IBITS                  taken only with START
+X                      taken only at the edges that take a plane
+WE or RE               the access waits until the last plane ends, one
+                       request deep
+PD or RST_N            the operation ends at once with no DONE, SUM reads 0,
+                       and the weights are kept
+=====================  ======================================================
+
+Each plane draws the power of one operation, so a B-bit MAC at
+tt_1p20V_27C takes B times the energy of the active_power row over one
+microsecond: 170 pJ for B = 4 and 340 pJ for B = 8 at 42.5 uW. That row runs
+single-bit operations with the accumulator's logic in the deck, so the
+switching of its twelve flip-flops in the mode is not in it.
+
+The mode's figures come from three views. The control's self-checking bench
+runs the RTL around the real-number model with its default parameters and
+checks SUM in 11401 multi-bit operations of 2 to 8 planes. The model bench
+runs 8192 operations of 1 to 8 planes at each corner on the model with that
+corner's own parameters, thresholds and trim (rows ``multibit_model`` and
+``multibit_model_sweep``). The column bench runs one 4-bit MAC on the whole
+column, with the control in d_cosim and the array extracted, after its 17
+levels in the nominal decks at tt_1p20V_27C and ss_1p08V_m40C, at the trim
+that its own search found (row ``multibit_transistors``). Its planes are at
+levels 16, 1, 15 and 0, so SUM is 162. The mismatch samples do not run it.
+The flow, the reset test and the power and leakage rows cover the control
+with the accumulator.
+
+14 Open items
 -------------
 
 Rows that are not met stand in ``signoff/pending`` with their best figure and

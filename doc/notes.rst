@@ -1292,3 +1292,58 @@ the datasheet's noise section come from commit 2dc8718.
    load needs about four times their current, about 45 uW more at typical
    for the OTA alone, beyond the 50 uW of active_power. The row stays in
    signoff/pending with its best figure.
+
+7 Multi-bit mode
+----------------
+
+The runs of this section were made on 2026-12-26 on the working tree of the
+change that added the multi-bit mode, with ``signoff sim signoff/revmac.toml
+BENCH --corner CORNER --samples 0`` unless another command is named. The
+machine of these runs was about 2.4 times slower than the one of sections 4
+and 5: 440 idle inverters of 880 PSP devices took 11.8 ms of matrix load an
+iteration against 5 ms in 4.4, and a column deck at tt took 11.7 ms an
+iteration against 4.2 ms in 4.2.
+
+7.1 Icarus and $isunknown of a concatenation
+   A first trial bench of the mode (revmac_ctrl around the model, one
+   4-plane operation) read CODE unknown from the third decision of its first
+   plane on. The model sets its decision unknown when the trial code or the
+   trim holds an unknown bit, and tested ``$isunknown({dac_a, trim})``.
+   Icarus 13 returned 1 for ``$isunknown({a, b})`` of two known vectors in a
+   short test, and 0 for each vector alone. The model now tests each vector
+   on its own. Why the earlier benches never met it was not looked into.
+
+7.2 Plane codes outside 8 to 24
+   A popcount lies between 0 and 16, so a code below 8 or above 24 is a
+   decision one or more levels wrong at level 0 or 16. The control enters
+   such a plane as the nearest popcount, 0 or 16, so SUM stays an unsigned
+   number of 0 to 4080 and one such plane moves it by as little as it can.
+   Adding CODE - 8 as it stands would need a signed accumulator of 14 bits
+   for the range of -2040 to 5865. The logic bench forces the model's
+   decision high or low for whole planes to check both cases.
+
+7.3 Size of the control
+   With the mode the synthesized control (``make logic``) has 451 kit cells
+   and 112 flip-flops against 327 and 94, and 8985 um2 of cells against
+   7157. Its kit-cell netlist holds 5792 transistors. The flow (``python3
+   flow/run.py``) routed it with no violation and a worst slack of 0.304 ns
+   at the slow corner and 0.097 ns at the fast one (hold), against 0.310
+   and 0.099 ns before. The leakage bench at ff_1p32V_85C gave
+   pd_current_ua 0.7725 and wake_weight_errors 0.
+
+7.4 Power deck collapse with the accumulator
+   With the accumulator's cells in the kit-cell logic the power deck at
+   tt_1p20V_27C stopped with "timestep too small" at node vref, at 2.943 us
+   (5.8 ns after a falling CLK edge, in the third operation's decisions),
+   with KLU and the 2 ns step, after 35 CPU minutes, and its 1 ns fallback
+   had not finished when the bench's time-out of 60 minutes ran out
+   (``signoff sim signoff/revmac.toml power --corner tt_1p20V_27C
+   --samples 0``). The same deck run by hand with two 1 pF cap_cmim from
+   VREF to VSS inside revmac_analog collapsed at the same instant to six
+   digits after 2405 CPU s, and at reltol 1e-3 it collapsed at 0.313 us, so
+   the capacitor was not kept and the cause stays open (2.12). Column decks
+   run with that capacitor (tt, and ss with samples 1, 2 and 14, the last
+   set by hand) decoded every level and needed no fallback, with 148199
+   transient iterations at tt against 147693 without it. The power deck now
+   starts with the 1 ns step, and its time-out and those of the other
+   whole-column benches were raised for the slower machine.

@@ -5,8 +5,11 @@ keyword-spotting engine a 16-input binary multiply-accumulate in one
 conversion of 1 us: sixteen 8T bit cells hold the weights W, the inputs X
 switch their cap_cmim compute capacitors, a folded-cascode charge amplifier
 integrates the charge, and a 5-bit SAR returns the popcount of X AND W as
-code = level + 8. The column runs from 1.08 V to 1.32 V and from -40 C to
-85 C with sg13_lv transistors only, and powers down with its weights kept.
+code = level + 8. In its multi-bit mode the inputs are unsigned numbers of
+2 to 8 bits, one bit plane an operation, and the control accumulates the
+planes into SUM, the sum of 2^k popcount(X_k AND W). The column runs from
+1.08 V to 1.32 V and from -40 C to 85 C with sg13_lv transistors only, and
+powers down with its weights kept.
 
 ## 1 Block diagram
 
@@ -16,7 +19,7 @@ code = level + 8. The column runs from 1.08 V to 1.32 V and from -40 C to
                                                                                                         ▼
  TRIM[3:0] ─► revmac_comparator ◄── top plates ◄── revmac_cdac (P and N, bottom-plate sampling) ◄── OUT
  PD ─► revmac_bias (constant gm, start-up, VCM, VCMP) ─► OTA, CDAC, IL ramps
- CLK, START, RST_N ─► revmac_ctrl (SystemVerilog) ─► CODE[4:0], DONE, READY
+ CLK, START, RST_N, IBITS[2:0] ─► revmac_ctrl (SystemVerilog) ─► CODE[4:0], DONE, READY, SUM[12:0], XNEXT
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `cells/`.
