@@ -1347,3 +1347,77 @@ iteration against 4.2 ms in 4.2.
    transient iterations at tt against 147693 without it. The power deck now
    starts with the 1 ns step, and its time-out and those of the other
    whole-column benches were raised for the slower machine.
+
+7.5 Mode on the model and on transistors
+   The logic bench (``python3 benches/logic.py``) checks 11401 operations of
+   2 to 8 planes and 12105 single-bit conversions with no failure, in 42 s
+   of CPU against 2 s before the mode; 10601 of those conversions are the
+   earlier ones, with the same codes at the same times. Twelve slips of the
+   control, each run on a copy (XNEXT on every plane, SUM never shifted or
+   never cleared, no hold of the level, START taken in mid-operation, X
+   taken only at the start, an access let in between planes and others),
+   were each caught. The planted fault ``logic_sum_uncleared`` gives 500158
+   failed checks, all of them on SUM. The model bench's sweep checked 8192
+   operations at tt_1p20V_27C and ss_1p08V_m40C with no SUM error, in 10 to
+   20 s of Icarus a corner. The column bench's 4-bit MAC gave SUM 162 with
+   plane codes 24, 9, 23 and 8 at both corners, at TRIM 8 (tt) and 9 (ss).
+   It took 147693 transient iterations at tt against 127130 for the deck
+   without it in the CI run of commit 9797d6e, 16 percent more, with 14.5
+   percent of the accepted time points after the last level's DONE.
+
+7.6 Clock power of the accumulator
+   The power row gave 45.58 uW at tt_1p20V_27C in the CI run of commit
+   57b438b against 42.51 uW in that of commit 9797d6e, with the same three single-bit operations
+   and codes 12, 14 and 16. The accumulator's register is enabled only in
+   the mode, so its data hold still in single-bit operation, but its twelve
+   flip-flops, the first-plane and mode flags, the plane count and XNEXT,
+   18 in all, take every CLK edge. The kit's Liberty gives sg13g2_dfrbpq_1
+   about 32 fJ of internal clock energy a cycle at typical, 0.26 uW at
+   8 MHz, which accounts for the 3.1 uW. A clock gate on the accumulator's
+   thirteen flip-flops, opened by the mode, would take back about 3.3 uW;
+   it was not built in this change, and the item stands in
+   ``signoff/pending``.
+
+7.7 Cost of the sign-off
+   The CI run of commit 57b438b on a clean clone (``bash .ci/run`` with an
+   empty HOME, CI set and a read-only copy of the shared folder beside it,
+   8 cores, 2026-12-26) exited 0 after 7543 s of wall time, 6726 s of it in
+   the rows of ``signoff/revmac.toml`` and 641 s in its four planted
+   faults, with SIGNOFF OPEN for ``signoff/revmac.toml`` (only the noise row
+   failing) and SIGNOFF PASS for ``signoff/revmac_array.toml``. That is
+   over CI's limit of 120 minutes. The table gives each bench's worker
+   minutes from ``tools/bench_minutes.py`` beside the CI run of commit
+   9797d6e on another machine.
+
+   ==========  =====  ==================  ==================
+   Bench       Runs   Minutes, 9797d6e    Minutes, 57b438b
+   ==========  =====  ==================  ==================
+   column      25     253.6               608.6
+   model       5      21.7                63.9
+   offset      30     20.8                62.1
+   power       1      20.2                41.5
+   standby     5      14.0                33.7
+   floating    25     8.4                 21.4
+   transfer    5      5.0                 14.4
+   leakage     1      4.3                 12.2
+   settling    20     2.6                 6.5
+   loopgain    5      2.2                 6.2
+   noise       5      2.0                 6.1
+   flow        1      1.5                 5.5
+   wake        1      1.7                 4.7
+   startup     5      0.3                 0.8
+   logic       1      0.0                 0.7
+   all         136    358.5               888.5
+   ==========  =====  ==================  ==================
+
+   The benches that this change left alone took 2.5 to 3.0 times their
+   minutes of the earlier run (offset 2.99, transfer 2.88, noise 3.05,
+   floating 2.55), so the machine was about 2.7 times slower, which the
+   inverter load of section 7 also shows. Divided by that factor the
+   total is about 329 worker minutes against 358.5. This is an estimate;
+   commit 9797d6e was not run on this machine. Counts that do not depend
+   on the machine: the column deck at tt takes 16 percent more transient
+   iterations with the 4-bit MAC, the model bench's sweep adds 10 to 20 s
+   of Icarus a corner, and one column deck of 25 used its fallback against
+   three in the run of 9797d6e. The power deck, which now starts at the
+   1 ns step (7.4), took 41.5 minutes here.

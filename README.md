@@ -42,8 +42,9 @@ with its limit, its worst figure over the corners that the row names, that
 corner, and the view: the schematic with the array extracted from its
 layout (extracted), the schematic alone where the bench holds no array, the
 real-number model, the RTL or the flow. Every figure comes from one run,
-`bash .ci/run` on a clean clone of commit 20b1d89 (2026-12-26), which took
-47.5 minutes (2851 s) on 8 cores and ended in SIGNOFF OPEN for
+`bash .ci/run` on a clean clone of commit 57b438b (2026-12-26), which took
+125.7 minutes (7543 s) on 8 cores of a machine about 2.7 times slower than
+that of the earlier runs and ended in SIGNOFF OPEN for
 `signoff/revmac.toml`, with only the noise row failing, and SIGNOFF PASS
 for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
 5, gives the least, typical and greatest value of each.
@@ -59,16 +60,19 @@ for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
 | Power-down release to the first correct code (wake) | 3 us | 1.375 us | ss_1p08V_m40C | extracted |
 | Wake-up (wake_stretch, stretch) | 1.5 us | 1.375 us | ss_1p08V_m40C | extracted |
 | Bias within 5 percent after release or a supply ramp (startup) | 1 us | 0.212 us | ss_1p08V_m40C | schematic |
-| Power-down current, weights held (pd_current) | 1 uA | 0.774 uA | ff_1p32V_85C | extracted |
+| Power-down current, weights held (pd_current) | 1 uA | 0.773 uA | ff_1p32V_85C | extracted |
 | Weight bits read back wrongly after power-down (weights) | 0 | 0 | all five | extracted |
-| Active power at one operation a microsecond (active_power) | 50 uW | 42.5 uW | tt_1p20V_27C | extracted, logic as kit cells |
+| Active power at one operation a microsecond (active_power) | 50 uW | 45.6 uW | tt_1p20V_27C | extracted, logic as kit cells |
 | Untrimmed offset over half the trim range, 3 sigma of 30 samples (trim_range) | within -0.75 and 0.75 | -0.391 and 0.252 | tt_1p20V_27C | schematic |
 | Model against the transistor transfer (model, model_typical) | 0.2 step | 0.012 step | fs_1p08V_85C | model and extracted |
 | Failed checks of the control's bench (logic_bench) | 0 | 0 | none | RTL and model |
-| Conversions checked by that bench (logic_sweep) | 10000 or more | 10601 | none | RTL and model |
+| Conversions checked by that bench (logic_sweep) | 10000 or more | 12105 | none | RTL and model |
+| Multi-bit operations of 2 to 8 planes whose SUM that bench checked (multibit_bench, own) | 10000 or more | 11401 | none | RTL and model |
+| Operations of 1 to 8 planes with a wrong SUM, model at each corner's parameters (multibit_model, own) | 0 | 0 of 8192 | all five | model |
+| SUM error of a 4-bit MAC at levels 16, 1, 15, 0 (multibit_transistors, own) | 0 | 0 (162) | tt_1p20V_27C, ss_1p08V_m40C | extracted, control in d_cosim |
 | Unknown outputs after reset (reset_test) | 0 | 0 | none | RTL |
 | Violations of the routed control (flow_violations) | 0 | 0 | none | flow |
-| Worst slack, 5 percent derate (slack_slow, slack_fast) | 0 ns or more | 0.099 ns | fast Liberty corner | flow |
+| Worst slack, 5 percent derate (slack_slow, slack_fast) | 0 ns or more | 0.097 ns | fast Liberty corner | flow |
 | Switching point after the level-8 offset (threshold_error, own) | 0.13 LSB | 0.106 LSB | ss_1p08V_m40C | schematic |
 | Lowest LINE at level 16 (line_above_ground, own) | 0.05 V or more | 0.112 V | fs_1p08V_85C | extracted |
 | Highest OUT at level 16 (out_below_vdd, own) | 0.95 V | 0.876 V | ff_1p32V_85C | extracted |
@@ -83,12 +87,13 @@ for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
 | DRC errors and LVS of the drawn array (revmac_array) | 0, match | 0, match | | layout |
 | Area of the drawn array (revmac_array.area_um2) | | 19355 um2 | | layout |
 
-The three planted faults of `signoff/revmac.toml` and the layout fault of
+The four planted faults of `signoff/revmac.toml` and the layout fault of
 the array were caught in the same run. Rows that are not met stand in
 `signoff/pending`, which CI prints: the noise row at every corner, which
 three recorded attempts did not bring within its 0.027 LSB rms (design
-notes, section 6.6), and the sign-off time against its aim of 30 minutes
-(section 4.7). The crossing runs, outside CI, are in the document "Revmac
+notes, section 6.6), the sign-off time against its aim of 30 minutes
+(section 4.7), and the clock power of the multi-bit accumulator in
+single-bit operation (section 7.6). The crossing runs, outside CI, are in the document "Revmac
 crossing runs".
 
 ## 3 Use
