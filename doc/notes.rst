@@ -1421,3 +1421,15 @@ iteration against 4.2 ms in 4.2.
    of Icarus a corner, and one column deck of 25 used its fallback against
    three in the run of 9797d6e. The power deck, which now starts at the
    1 ns step (7.4), took 41.5 minutes here.
+
+7.8 Stop line numbered past nine
+   The first column runs with the 4-bit MAC (``signoff sim
+   signoff/revmac.toml column --corner tt_1p20V_27C --samples 0``) passed
+   every check and were then failed as "tran simulation interrupted". With
+   the thirteen SUM bits the deck saved 20 vectors, and ngspice numbers
+   saves and stops in one count, so the stop became number 21 and printed
+   ``21: condition met`` with no space before the colon, which the run-end
+   pattern of ``revmac/spice.py`` did not accept. The pattern now accepts
+   the number with or without the space (test in
+   ``tests/test_spice_fallback.py``), and the column deck writes its stop
+   ahead of its saves.
