@@ -8,6 +8,7 @@ CORNER    ?= tt_1p20V_27C
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
+.DELETE_ON_ERROR:
 .PHONY: all setup kit cosim logic layout rules tables test signoff check column sim clean
 
 all: kit setup cosim logic layout
@@ -44,21 +45,21 @@ benches/cosim/revmac_ctrl_cosim.spice benches/cosim/column_top_cosim.spice &: \
 	$(PYTHON) $<
 
 # ---------------------------------------------------------------- logic as kit cells
+# The kit-cell benches run the control as the flow routes it, with its clock
+# tree and the wire load of its SPEF, and the flow bench times that same run.
+FLOW_RESULTS := $(BUILD)/flow/results
+CORES        := $(shell nproc)
+
 logic: $(BUILD)/logic/revmac_ctrl_cells.spice
 
-$(BUILD)/logic/stdcell.lib: | kit
-	mkdir -p $(@D)
-	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: rtl/revmac_ctrl.sv \
+        $(wildcard flow/*.mk flow/*.tcl flow/*.sdc flow/*.py) | kit flow-home
+	$(PYTHON) flow/run.py build --cores $(CORES)
 
-$(BUILD)/logic/cells_bb.v: tools/kit_blackboxes.py
-	mkdir -p $(@D)
-	$(PYTHON) $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
-
-$(BUILD)/logic/revmac_ctrl.yosys.spice: rtl/revmac_ctrl.sv rtl/synth.ys $(BUILD)/logic/stdcell.lib $(BUILD)/logic/cells_bb.v
-	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log rtl/synth.ys
-
-$(BUILD)/logic/revmac_ctrl_cells.spice: tools/logic_spice.py $(BUILD)/logic/revmac_ctrl.yosys.spice revmac/ports.py
-	$(PYTHON) $< $(BUILD)/logic/revmac_ctrl.yosys.spice $@
+$(BUILD)/logic/revmac_ctrl_cells.spice: tools/routed_spice.py revmac/ports.py \
+        $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef
+	$(PYTHON) $< $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+	    $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # ---------------------------------------------------------------- array layout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -111,7 +112,7 @@ crossings: cosim logic
 # ---------------------------------------------------------------- flow
 .PHONY: flow flow-home
 
-flow: flow-home
+flow: $(FLOW_RESULTS)/6_final.v
 	$(PYTHON) flow/run.py
 
 # ---------------------------------------------------------------- datasheet plots

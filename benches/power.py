@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # power.py -- active power at one operation per microsecond
 # ----------------------------------------------------------------------------
-"""The whole column with the logic as kit cells runs three operations back
-to back. active_power_uw is the mean power drawn from VDD and VREF over
-those three microseconds."""
+"""The whole column runs three operations back to back, with the control as
+the flow routes it: kit cells with the clock tree and the wire load of each
+net, on the logic's gated rail. active_power_uw is the mean power drawn from
+VDD and VREF over those three microseconds."""
 import functools
 import os
 import pathlib

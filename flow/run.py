@@ -2,10 +2,13 @@
 # ----------------------------------------------------------------------------
 # run.py -- OpenROAD flow of revmac_ctrl and its figures
 # ----------------------------------------------------------------------------
-"""Takes revmac_ctrl through the stock OpenROAD flow on ihp-sg13g2, times the
-routed block at the slow and the fast corner one at a time, and prints the
-routing violations and the worst slack of each corner. A failed step, a missing
-report or an unread figure fails the run."""
+"""`run.py build` takes revmac_ctrl through the stock OpenROAD flow on
+ihp-sg13g2 into build/flow. Without an argument it times that routed block at
+the slow and the fast corner one at a time, and prints the routing violations
+and the worst slack of each corner, so that the figures belong to the netlist
+that the kit-cell benches simulate. A failed step, a missing report or an
+unread figure fails the run."""
+import argparse
 import json
 import math
 import os
@@ -30,6 +33,8 @@ VIOLATION_METRICS = ("detailedroute__route__drc_errors",
                      "detailedroute__antenna__violating__nets")
 # OpenSTA reports an unconstrained design with a slack of about 1e39
 SLACK_LIMIT_NS = 1e3
+DIRECTORIES = {"RESULTS_DIR": WORK / "results", "LOG_DIR": WORK / "logs",
+               "OBJECTS_DIR": WORK / "objects", "REPORTS_DIR": WORK / "reports"}
 
 
 class FlowError(Exception):
@@ -98,47 +103,66 @@ def read(path):
     return path.read_text()
 
 
-def main():
+def flow_environment():
     for tool in ("make", "yosys", "openroad", "klayout"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on the path")
     if not (FLOW_HOME / "Makefile").is_file():
         raise FlowError(f"no flow at {FLOW_HOME}")
+    return dict(os.environ, FLOW_HOME=str(FLOW_HOME), TMPDIR="/tmp")
 
+
+def build(cores):
     # Every run starts clean, because the flow's targets do not follow changes to config.mk.
+    environment = flow_environment()
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
-    directories = {"RESULTS_DIR": WORK / "results", "LOG_DIR": WORK / "logs",
-                   "OBJECTS_DIR": WORK / "objects", "REPORTS_DIR": WORK / "reports"}
-    environment = dict(os.environ, FLOW_HOME=str(FLOW_HOME), TMPDIR="/tmp")
     run(["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-         f"WORK_HOME={WORK}", "NUM_CORES=1",
-         *(f"{name}={path}" for name, path in directories.items()), "finish"],
+         f"WORK_HOME={WORK}", f"NUM_CORES={cores}",
+         *(f"{name}={path}" for name, path in DIRECTORIES.items()), "finish"],
         WORK / "make.log", timeout=3600, cwd=WORK, env=environment)
+    for name in ("6_final.odb", "6_final.v", "6_final.spef"):
+        if not (DIRECTORIES["RESULTS_DIR"] / name).is_file():
+            raise FlowError(f"the flow wrote no {name}")
 
-    # ---------------------------------------------------------------- figures
-    read(directories["REPORTS_DIR"] / "5_route_drc.rpt")
-    metrics = read(directories["LOG_DIR"] / "5_2_route.json")
+
+def figures(logs):
+    environment = flow_environment()
+    logs.mkdir(parents=True, exist_ok=True)
+    read(DIRECTORIES["REPORTS_DIR"] / "5_route_drc.rpt")
+    metrics = read(DIRECTORIES["LOG_DIR"] / "5_2_route.json")
 
     # Each corner alone: 6_final.odb and 6_final.spef under its Liberty, with the project's SDC.
     slack_logs = {}
     for corner, liberty in LIBERTY.items():
-        log = WORK / f"slack_{corner}.log"
+        log = logs / f"slack_{corner}.log"
         run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "slack.tcl")], log,
-            timeout=600, cwd=WORK,
-            env=dict(environment, FLOW_RESULTS=str(directories["RESULTS_DIR"]),
+            timeout=600, cwd=logs,
+            env=dict(environment, FLOW_RESULTS=str(DIRECTORIES["RESULTS_DIR"]),
                      FLOW_LIBERTY=str(FLOW_HOME / "platforms" / PLATFORM / "lib" / liberty),
                      REVMAC_SDC=str(FLOW / f"{DESIGN}.sdc")))
         slack_logs[corner] = read(log)
 
     for line in figure_lines(metrics, slack_logs):
         print(line)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("step", nargs="?", choices=["build"],
+                        help="run the flow; without it, print the figures of the last run")
+    parser.add_argument("--cores", type=int, default=1, help="NUM_CORES of the flow")
+    args = parser.parse_args(argv)
+    if args.step == "build":
+        build(args.cores)
+    else:
+        figures(pathlib.Path(os.environ.get("SIGNOFF_DIR", WORK)))
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

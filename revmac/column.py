@@ -5,8 +5,8 @@
 reads the codes back from a run.
 
 The logic runs either in Icarus through d_cosim or as kit cells from its
-synthesized netlist. Every bench input is a PWL source with 100 ps edges
-behind 100 ohm.
+routed netlist, clock tree and wire load included. Every bench input is a
+PWL source with 100 ps edges behind 100 ohm.
 """
 import os
 import pathlib
