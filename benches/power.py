@@ -42,13 +42,12 @@ def main():
         column.deck, "power: three operations, logic as kit cells", header, netlist, stim,
         end + PERIOD_NS, weights=WEIGHTS, logic="cells", saves=saves,
         control=control)
-    # The deck collapsed at tt with the 5 ns step in every run so far (design
-    # notes 2.12). With the control's accumulator it collapsed with KLU and the
-    # 2 ns step too, at 2.943 us after 35 to 42 CPU minutes, with and without
-    # a decoupling capacitor on VREF (notes 7.4), so it starts with the 1 ns step.
+    # The deck collapses now and then at VREF, 5 ns after a falling CLK edge
+    # (design notes 2.12, 7.4 and 8.3). With the routed control it completed
+    # with KLU at the 1 ns step, which the deck's 10 aF on every node allows,
+    # and at the 0.5 ns step without them.
     klu = "method=gear reltol=1e-4 klu"
-    sparse = "method=gear reltol=1e-4"
-    variants = [{"options": klu, "max_step_ns": 1}, {"options": sparse, "max_step_ns": 2}]
+    variants = [{"options": klu, "max_step_ns": 1}, {"options": klu, "max_step_ns": 0.5}]
     spice.run_options(make_deck, workdir / "power", "power", variants)
     waves = column.read_columns(workdir / "power" / "supply.txt")
 

@@ -1433,3 +1433,116 @@ iteration against 4.2 ms in 4.2.
    the number with or without the space (test in
    ``tests/test_spice_fallback.py``), and the column deck writes its stop
    ahead of its saves.
+
+8 Clock network of the control
+------------------------------
+
+The runs of this section were made on 2026-12-27 on the working tree of
+the change that gated the control's clocks, on the machine of section 7,
+with ``signoff sim signoff/revmac.toml BENCH --corner CORNER --samples 0``
+unless another command is named.
+
+8.1 Power row without the clock tree
+   The power and leakage decks ran the Yosys netlist of the control, with
+   no clock tree, and hung the clock pins of its 112 flip-flops on the
+   bench's CLK source, so neither a tree nor those pins drew from VDD. The
+   flow's tree was one sg13g2_buf_8 and twenty sg13g2_buf_16, each leaf
+   clocking about seven flip-flops on every edge, with 0.27 pF of clock
+   wire. Both decks now run the netlist that the flow routes (``make
+   logic``): ``tools/routed_spice.py`` turns 6_final.v into kit cells on
+   the logic rail and lumps each net's capacitance from 6_final.spef to
+   VSS, 2.17 pF in all. The flow runs once, in the build, and the flow
+   bench times that same routed block. On it the power deck at
+   tt_1p20V_27C drew 73.42 uW over its first operation (code 12) against
+   45.13 uW with the Yosys netlist, before its step collapsed at VREF at
+   1.94 us with the 1 ns step, on commit 2613fe9.
+
+8.2 Clock gates and a tree of small buffers
+   Most registers load in a few cycles of an operation or an access, so
+   100 of the flip-flops now take CLK through four kit clock gates
+   (sg13g2_lgcp_1, in ``revmac_clock_gate``), each opened by the load
+   condition of its group. In Icarus the gate is a latch open while CLK is
+   low and an AND, which puts each gated edge in the time step of its CLK
+   edge, ahead of every nonblocking update.
+
+   ======  ==================================  ==========  ================================
+   Gate    Enable                              Flip-flops  Registers
+   ======  ==================================  ==========  ================================
+   plane   begin_op or plane_end               38          X, plane count, CODE, SUM, flags
+   SAR     cmpen                               10          dac, trial
+   access  we, re, pend_valid or acc_valid     33          access registers, rdata, copies
+   toggle  acc_next or acc_valid               19          pulse toggles, pch_off
+   ======  ==================================  ==========  ================================
+
+   The phase sequencer, XNEXT, DONE and the sampling, reset and input-line
+   registers, 12 flip-flops, stay on CLK. The SAR register rests at 10000
+   from the end of cycle 7 to cycle 3, so CMPEN can open its gate. The
+   toggles take the falling edge of a gate on CLK whose enable looks one
+   cycle ahead, because TritonCTS does not trace the clock through an
+   inverter ahead of a gate and left a gate on the inverted clock driving
+   its 19 loads unbuffered, against the kit's fanout limit of 8.
+
+   The tree is built of sg13g2_buf_1 alone, in clusters of 8 within
+   100 um, buffers 100 um apart, with no delay buffers ahead of the gates,
+   because those would switch on every edge. The routed control has 5
+   sg13g2_buf_1 and 2 sg13g2_inv_1 on the free-running clock (0.047 pF of
+   wire) and 26 sg13g2_buf_1 and 19 sg13g2_inv_1 below the gates
+   (0.251 pF), and hold repair covers the skew of about 1 ns with 39
+   sg13g2_dlygate4sd3_1. It has 684 cells and 7048 transistors against
+   620 and 6542 routed without the gates. The flow (``python3 flow/run.py
+   build`` and ``python3 flow/run.py``) gave no violation and a worst slack
+   of 0.2044 ns at the slow corner and 0.1051 ns at the fast one, against
+   0.3039 and 0.0970 ns before. The logic bench (no failure, 12105
+   conversions, 11401 multi-bit operations) and the reset test (no unknown
+   output) pass, and an Icarus run outside CI, the gated RTL in lockstep
+   with the ungated one over 400000 cycles of random inputs, accesses and
+   resets, found no difference at any port.
+
+   OpenSTA's report_power on the routed block (typical Liberty and the
+   flow's SPEF, CLK at 8 MHz, every input and flip-flop output at 0.05
+   transitions a period, and each gate open for its share of back-to-back
+   single-bit operations: plane 1/8, SAR 5/8, access and toggle 0) ranked
+   the tree variants. It gives more than the deck, so only its ratios were
+   used.
+
+   =====================================  =====  ==========  =====
+   Variant, uW                            Clock  Sequential  Total
+   =====================================  =====  ==========  =====
+   no gates, tree of buf_8 and buf_16     35.84  47.97       86.72
+   gates, tree of buf_4                   7.45   11.30       21.70
+   gates, tree of buf_1                   3.39   11.19       17.89
+   every gate open, tree of buf_1         13.26  47.29       63.87
+   =====================================  =====  ==========  =====
+
+   On the gated control the power deck at tt_1p20V_27C drew 35.39 uW over
+   its first operation (code 12).
+
+8.3 Step collapse of the power deck on the routed control
+   The power deck's step collapsed at VREF on the routed control, as on
+   the Yosys netlist before (2.12, 7.4): at 1.94 us without the gates,
+   and at 2.318 us with them, 5 ns after a falling CLK edge in the second
+   operation's last decision, after 43 minutes with KLU and the 1 ns step.
+   Its fallback, without KLU at the 2 ns step, had not finished when the
+   bench's time-out of 100 minutes ran out. The deck was then run by hand
+   in six variants at once, all with KLU and reltol 1e-4.
+
+   ====================================  ===================================
+   Variant                               Result
+   ====================================  ===================================
+   trtol 20, 1 ns step                   collapsed at 2.943 us
+   chgtol 1e-13 and vntol 10 uV, 1 ns    collapsed at 0.943 us
+   0.5 ns step                           completed in 74 minutes
+   without KLU, 1 ns step                stopped by hand at 2.31 us
+   itl4 100 or 50, 1 ns or 2 ns step     stopped by hand before 1.1 us
+   cshunt 10 aF, 1 ns step               completed in 65 minutes
+   ====================================  ===================================
+
+   The ungated deck's log had warned of a singular matrix at the internal
+   gate node of a kit cell's transistor before it collapsed, and a node
+   with no capacitance of its own is one that cshunt gives a path. With
+   10 aF on every node the deck completed with codes 12, 14 and 16 and
+   36.255 uW, and its first operation drew 35.407 uW against 35.389 uW
+   without it, 0.05 percent more. The deck at the 0.5 ns step gave the
+   same codes and 36.352 uW. Every deck with the logic as kit cells
+   (power and leakage) now runs with cshunt, and the power deck falls back
+   to the 0.5 ns step.

@@ -28,14 +28,22 @@ export MAKE_TRACKS        = $(REVMAC_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL      = $(REVMAC_FLOW)/fastroute.tcl
 
 # ---------------------------------------------------------------- clock tree
-# Liberty's fanout limit of 8 binds the tree too.
+# Liberty's fanout limit of 8 binds the tree too. At 8 MHz sg13g2_buf_1 drives
+# a cluster of 8 well within its slew limit, so the tree takes no larger buffer.
+# The gated branches are not balanced against the ungated flip-flops, because
+# delay buffers ahead of the gates would switch on every edge. Hold repair
+# covers the skew of about 1 ns instead.
+export CTS_BUF_LIST       = sg13g2_buf_1
 export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 50
+export CTS_CLUSTER_DIAMETER = 100
+export CTS_BUF_DISTANCE   = 100
 
 # Dummy loads on the tree drive nothing and break the cells' minimum capacitance.
 export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                            -no_insertion_delay -buf_list {$(CTS_BUF_LIST)} \
                             -distance_between_buffers $(CTS_BUF_DISTANCE) \
-                            -sink_clustering_size $(CTS_CLUSTER_SIZE)
+                            -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                            -sink_clustering_max_diameter $(CTS_CLUSTER_DIAMETER)
 
 # Port budgets follow the built tree, so timing is repaired after the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -194,8 +194,10 @@ def deck(title, header, netlist, stimulus, stop_ns, weights=None, logic="cosim",
                   weight_ic(weights, netlist)]
     if logic == "cells":
         # With the kit-cell logic the step collapsed at the VREF rail without a
-        # 1 Tohm path from every node, which adds about 1 pA a node.
-        options += " rshunt=1e12"
+        # 1 Tohm path from every node, which adds about 1 pA a node, and with
+        # the routed control also without 10 aF on every node, which adds
+        # 0.05 percent to the power deck's figure (design notes 8.3).
+        options += " rshunt=1e12 cshunt=1e-17"
     lines += ["", extra, "", f".option {options}",
               ".control", "set num_threads=1",
               # the host raises finished after its last result

@@ -53,6 +53,7 @@ module revmac_ctrl (
     logic [2:0]  planes_left;
     logic [15:0] x_held;
     logic        plane_end, last_plane, begin_op, next_plane, take_x;
+    logic        clk_plane;
 
     assign plane_end  = busy && phase == 3'd7;
     assign last_plane = planes_left == 3'd0;
@@ -71,13 +72,21 @@ module revmac_ctrl (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            busy        <= 1'b0;
-            phase       <= 3'd0;
-            planes_left <= 3'd0;
-            x_held      <= '0;
+            busy  <= 1'b0;
+            phase <= 3'd0;
         end else begin
             busy  <= busy_next;
             phase <= busy_next ? phase_next : 3'd0;
+        end
+
+    // X, plane count, CODE and SUM
+    revmac_clock_gate plane_gate (.clk, .enable(begin_op || plane_end), .gated(clk_plane));
+
+    always_ff @(posedge clk_plane or negedge rst_n)
+        if (!rst_n) begin
+            planes_left <= 3'd0;
+            x_held      <= '0;
+        end else begin
             if (begin_op)        planes_left <= ibits;
             else if (next_plane) planes_left <= planes_left - 3'd1;
             if (take_x) x_held <= x;
@@ -90,36 +99,33 @@ module revmac_ctrl (
 
     // ------------------------------------------------------------ SAR register
     logic [4:0] trial, result;
+    logic       clk_sar;
 
     // dec high: the level lies above the trial threshold, so the bit stays
     assign result = dec ? dac : dac & ~trial;
 
-    always_ff @(posedge clk or negedge rst_n)
+    // The gate opens in cycles 3 to 7, where CMPEN is high. The register rests at
+    // 10000 from the end of cycle 7 until the gate opens again, because side N's
+    // bottom plates follow it from the N sample on.
+    revmac_clock_gate sar_gate (.clk, .enable(cmpen), .gated(clk_sar));
+
+    always_ff @(posedge clk_sar or negedge rst_n)
         if (!rst_n) begin
             dac   <= 5'b10000;
             trial <= 5'b10000;
-            code  <= 5'd0;
-            done  <= 1'b0;
+        end else if (phase == 3'd7) begin
+            dac   <= 5'b10000;
+            trial <= 5'b10000;
         end else begin
-            done <= 1'b0;
-            if (busy && phase == 3'd0) begin
-                dac   <= 5'b10000;
-                trial <= 5'b10000;
-            end else if (busy && phase >= 3'd3) begin
-                dac   <= result | (trial >> 1);
-                trial <= trial >> 1;
-                // The register rests at 10000, because side N's bottom plates
-                // follow it from the N sample on.
-                if (phase == 3'd7) begin
-                    code  <= result;
-                    done  <= last_plane;
-                    dac   <= 5'b10000;
-                    trial <= 5'b10000;
-                end
-            end
+            dac   <= result | (trial >> 1);
+            trial <= trial >> 1;
         end
 
-    // ------------------------------------------------------------ plane accumulator
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) done <= 1'b0;
+        else        done <= plane_end && last_plane;
+
+    // ------------------------------------------------------------ plane results
     // SUM = 2 SUM + level after each plane, most significant plane first. A plane's
     // level is its code less 8, held to 0..16, so SUM stays within 0..4080 and
     // SUM[12] is always low. Only a multi-bit operation enables the register, and
@@ -133,12 +139,14 @@ module revmac_ctrl (
         else if (result > 5'd24) level = 5'd16;
         else                     level = result - 5'd8;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk_plane or negedge rst_n)
         if (!rst_n) begin
+            code        <= 5'd0;
             multi       <= 1'b0;
             first_plane <= 1'b0;
             total       <= '0;
         end else begin
+            if (plane_end) code <= result;
             if (multi && plane_end)
                 total <= (first_plane ? 12'd0 : {total[10:0], 1'b0}) + 12'(level);
             if (begin_op) begin
@@ -199,12 +207,17 @@ module revmac_ctrl (
     logic [3:0] pend_addr;
     logic       acc_valid, acc_write, acc_data;
     logic [3:0] acc_addr;
-    logic       take_new, take_pend;
+    logic       take_new, take_pend, acc_next;
+    logic       clk_access;
 
     assign take_pend = pend_valid && !busy_next && !acc_valid;
     assign take_new  = (we || re) && !busy_next && !acc_valid && !pend_valid;
+    assign acc_next  = take_pend || take_new;
 
-    always_ff @(posedge clk or negedge rst_n)
+    revmac_clock_gate access_gate (.clk, .enable(we || re || pend_valid || acc_valid),
+                                   .gated(clk_access));
+
+    always_ff @(posedge clk_access or negedge rst_n)
         if (!rst_n) begin
             pend_valid <= 1'b0;
             pend_write <= 1'b0;
@@ -220,14 +233,14 @@ module revmac_ctrl (
             end
         end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk_access or negedge rst_n)
         if (!rst_n) begin
             acc_valid <= 1'b0;
             acc_write <= 1'b0;
             acc_data  <= 1'b0;
             acc_addr  <= '0;
         end else begin
-            acc_valid <= take_pend || take_new;
+            acc_valid <= acc_next;
             if (take_pend) begin
                 acc_write <= pend_write;
                 acc_data  <= pend_data;
@@ -244,8 +257,16 @@ module revmac_ctrl (
     // starts and ends on a register edge and one flip-flop changes at a time.
     logic [15:0] wl_fall, wl_rise;
     logic        wen_fall, wen_rise, sae_fall, sae_rise, pch_off;
+    logic        clk_toggle;
 
-    always_ff @(negedge clk or negedge rst_n)
+    // The toggles take the falling edge of a gate on CLK, which passes it only in a
+    // cycle whose rising edge found the enable high, so the enable looks one cycle
+    // ahead: acc_next for a toggle and acc_valid for the return of pch_off. The gate
+    // is not fed with the inverted clock, because CTS does not trace the clock
+    // through an inverter ahead of a gate and would leave its 19 loads unbuffered.
+    revmac_clock_gate toggle_gate (.clk, .enable(acc_next || acc_valid), .gated(clk_toggle));
+
+    always_ff @(negedge clk_toggle or negedge rst_n)
         if (!rst_n) begin
             wl_fall  <= '0;
             wen_fall <= 1'b0;
@@ -260,7 +281,9 @@ module revmac_ctrl (
             end
         end
 
-    always_ff @(posedge clk or negedge rst_n)
+    // A toggle falls in a cycle with acc_valid high, so the access gate passes the
+    // rising edge that ends that cycle, which is the only edge where a copy changes.
+    always_ff @(posedge clk_access or negedge rst_n)
         if (!rst_n) begin
             wl_rise  <= '0;
             wen_rise <= 1'b0;
@@ -278,8 +301,34 @@ module revmac_ctrl (
     assign wbit = acc_data;
 
     // the sense latch holds its bit after SAE falls, so it is taken on the same edge
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                     rdata <= 1'b0;
+    always_ff @(posedge clk_access or negedge rst_n)
+        if (!rst_n)                       rdata <= 1'b0;
         else if (acc_valid && !acc_write) rdata <= sense;
+
+endmodule
+
+// ---------------------------------------------------------------- clock gate
+// gated follows clk in each cycle whose rising edge finds enable high. The latch
+// is open while clk is low, so enable must settle before that edge. The platform
+// lists sg13g2_lgcp_1 as dont-use, which keeps the tools from choosing the cell
+// but leaves this instance in place.
+module revmac_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 gate_cell (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+    logic enable_held;
+
+    always_latch
+        if (!clk) enable_held <= enable;
+
+    // A continuous assignment puts every gated edge in the same time step as its
+    // CLK edge and ahead of any nonblocking update, as for a register on CLK.
+    assign gated = clk & enable_held;
+`endif
 
 endmodule

@@ -67,6 +67,16 @@ def test_cells_ports_and_wire_load():
     assert " sum3 vss 4.0000e-15" in text
 
 
+def test_escaped_net_with_dot():
+    text = routed(replace=("(.X(clknet_0_clk),\n    .A(clk))",
+                           "(.X(clknet_0_clk),\n    .A(\\gate.enable ))"))
+    text = text.replace(" wire clknet_0_clk;", " wire clknet_0_clk;\n wire \\gate.enable ;")
+    text = text.replace("endmodule", " sg13g2_buf_1 drive (.X(\\gate.enable ),\n    .A(clk));\nendmodule")
+    lines = convert(text, spef(), KIT).splitlines()
+    assert "Xclkbuf_0_clk n_clknet_0_clk n_gate_enable vdd vss sg13g2_buf_16" in lines
+    assert "Xdrive n_gate_enable clk vdd vss sg13g2_buf_1" in lines
+
+
 def test_femtofarad_unit():
     text = convert(routed(), spef().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"), KIT)
     assert " n_clknet_0_clk vss 2.5000e-16" in text

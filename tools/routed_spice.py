@@ -118,7 +118,8 @@ def parse_verilog(text):
             if re.fullmatch(r"\d*'[bhd]\w+|\d+", net) or "{" in net:
                 raise NetlistError(f"{plain(name)}.{pin} is tied to the constant {net}")
             pins[plain(pin)] = plain(net) if net else ""
-        if len(pins) != connections.count("."):
+        # a pin's dot follows white space, a comma or the bracket; an escaped net may hold dots
+        if len(pins) != len(re.findall(r"(?:^|[\s,])\.", connections)):
             raise NetlistError(f"unread connections of {plain(name)}")
         instances.append((plain(cell), plain(name), pins))
     if not ended:
