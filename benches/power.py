@@ -48,7 +48,9 @@ def main():
     # and at the 0.5 ns step without them.
     klu = "method=gear reltol=1e-4 klu"
     variants = [{"options": klu, "max_step_ns": 1}, {"options": klu, "max_step_ns": 0.5}]
-    spice.run_options(make_deck, workdir / "power", "power", variants)
+    # The deck took 65 minutes beside five other runs on a machine 2.7 times slower
+    # than that of the first runs, so one deck may take nearly the bench's time-out.
+    spice.run_options(make_deck, workdir / "power", "power", variants, timeout=95 * 60)
     waves = column.read_columns(workdir / "power" / "supply.txt")
 
     codes = column.codes_at_done(waves, vdd)

@@ -82,13 +82,13 @@ def run(deck_text, workdir, name="run", timeout=3600, progress=None):
 COLLAPSE = re.compile(r"timestep too small", re.I)
 
 
-def run_options(make_deck, workdir, name, variants, progress=None):
+def run_options(make_deck, workdir, name, variants, progress=None, timeout=3600):
     """Runs make_deck(**variant) for each of variants in turn until the step no
     longer collapses ("timestep too small"), and returns the log text. Any other
     failure, or a collapse in the last variant, raises SpiceError."""
     for index, variant in enumerate(variants):
         try:
-            return run(make_deck(**variant), workdir, name, progress=progress)
+            return run(make_deck(**variant), workdir, name, timeout=timeout, progress=progress)
         except SpiceError:
             log = pathlib.Path(workdir) / f"{name}.log"
             last = index == len(variants) - 1

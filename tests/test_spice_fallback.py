@@ -12,13 +12,15 @@ def fake_run(outcomes, tmp_path):
     """A stand-in for spice.run that writes each outcome's log in turn."""
     calls = []
 
-    def run(text, workdir, name, progress=None):
+    def run(text, workdir, name, timeout=None, progress=None):
         calls.append(text)
+        run.timeouts.append(timeout)
         log = outcomes[len(calls) - 1]
         (tmp_path / f"{name}.log").write_text(log)
         if log != "ok":
             raise spice.SpiceError(log)
         return log
+    run.timeouts = []
     return run, calls
 
 
@@ -34,6 +36,13 @@ def test_collapse_then_pass(tmp_path, monkeypatch):
     # the collapsed run's log is kept under its own name
     assert "Timestep too small" in (tmp_path / "power.collapsed0.log").read_text()
     assert (tmp_path / "power.log").read_text() == "ok"
+
+
+def test_time_out_reaches_every_run(tmp_path, monkeypatch):
+    run, calls = fake_run(["timestep too small", "ok"], tmp_path)
+    monkeypatch.setattr(spice, "run", run)
+    spice.run_options(deck, tmp_path, "power", [{}, {"max_step_ns": 2}], timeout=5700)
+    assert run.timeouts == [5700, 5700]
 
 
 def test_other_error_is_not_retried(tmp_path, monkeypatch):
