@@ -107,9 +107,9 @@ values are over the corners named. Runs are without mismatch unless a
 sample count is given.
 
 Every figure comes from one run: ``bash .ci/run`` on a clean clone of
-commit 57b438b, 2026-12-26, which took 125.7 minutes of wall time on 8 cores
-of a machine about 2.7 times slower than that of the earlier runs and ended in SIGNOFF OPEN for ``signoff/revmac.toml``, with only the noise
-row failing, and SIGNOFF PASS for ``signoff/revmac_array.toml``. ``make sim
+commit 2b5016e, 2026-12-28, which took 60.5 minutes of wall time on 8
+cores and ended in SIGNOFF OPEN for ``signoff/revmac.toml``, with only the
+noise row failing, and SIGNOFF PASS for ``signoff/revmac_array.toml``. ``make sim
 BENCH=name CORNER=corner`` repeats one figure.
 
 .. list-table::
@@ -190,8 +190,8 @@ BENCH=name CORNER=corner`` repeats one figure.
      - 1 uA at ff
      - 
      - 
-     - 0.773 uA (ff)
-     - schematic, extracted array
+     - 0.771 uA (ff)
+     - schematic, extracted array, routed control with wire load
      - ff
    * - Weight bits read back wrongly after writes, reads and power-down (standby)
      - 0
@@ -203,9 +203,9 @@ BENCH=name CORNER=corner`` repeats one figure.
    * - Active power at one operation a microsecond (power)
      - 50 uW at tt
      - 
-     - 45.6 uW
+     - 36.3 uW
      - 
-     - schematic, extracted array, logic as kit cells
+     - schematic, extracted array, routed control with wire load
      - tt
    * - Untrimmed offset of OTA and comparator over half the trim range, mean minus and plus 3 sigma (offset, 30 samples)
      - within -0.75 and 0.75
@@ -272,9 +272,9 @@ BENCH=name CORNER=corner`` repeats one figure.
      - none
    * - Worst slack, 5 percent derate, slow and fast Liberty corners (flow)
      - 0 ns or more
-     - 0.097 ns (fast)
+     - 0.105 ns (fast)
      - 
-     - 0.304 ns (slow)
+     - 0.204 ns (slow)
      - OpenROAD flow
      - none
    * - Worst switching point of the CDAC and comparator after the level-8 offset (model, own row)
@@ -333,12 +333,12 @@ BENCH=name CORNER=corner`` repeats one figure.
      - 0.0516 LSB (ff), missed
      - schematic, extracted array
      - all five
-   * - Word lines raised or weights changed at wake-up, logic as kit cells (leakage, own row)
+   * - Word lines raised or weights changed at wake-up (leakage, own row)
      - 0
      - 
      - 
      - 0 (ff)
-     - schematic, extracted array
+     - schematic, extracted array, routed control with wire load
      - ff
    * - Largest charge step of a row against Cf/16 (array_step, array row)
      - 0.02 step
@@ -396,6 +396,21 @@ new START may follow at once. Weight reads and writes wait until no
 operation runs. An access takes two cycles, and its word-line, write and
 sense pulses end half a cycle before the address, the write data or the
 precharge change.
+
+The control's registers take CLK through four kit clock gates, each opened
+only in the cycles where its group loads, and its clock tree is built of
+the kit's smallest buffers. The table gives the groups and the share of
+CLK edges that each passes in back-to-back single-bit operations.
+
+========  ==========  ==========================================  ===========
+Group     Registers   Contents                                    Edges taken
+========  ==========  ==========================================  ===========
+CLK       12          phase sequencer, sampling and line phases   every one
+SAR       10          SAR register and trial bit                  5 of 8
+plane     38          X, plane count, CODE, SUM                   1 of 8
+access    33          weight access and read data                 none
+toggle    19          word-line, write and sense pulse toggles    none
+========  ==========  ==========================================  ===========
 
 .. figure:: plots/operation.png
 
@@ -660,11 +675,10 @@ PD or RST_N            the operation ends at once with no DONE, SUM reads 0,
 
 Each plane draws the power of one operation, so a B-bit MAC at
 tt_1p20V_27C takes B times the energy of the active_power row over one
-microsecond: 182 pJ for B = 4 and 365 pJ for B = 8 at 45.6 uW. That row runs
-single-bit operations with the accumulator's logic in the deck, so the data
-switching of its register in the mode is not in it. Its flip-flops take every
-CLK edge in single-bit operation too, about 3.1 uW of that row (design
-notes, section 7.6).
+microsecond: 145 pJ for B = 4 and 290 pJ for B = 8 at 36.3 uW. That row runs
+single-bit operations, in which the clock gates of section 6 open as often as
+in the mode, so only the data switching of the accumulator's register in
+the mode is not in it.
 
 The mode's figures come from three views. The control's self-checking bench
 runs the RTL around the real-number model with its default parameters and

@@ -12,7 +12,8 @@ bench of ``signoff/revmac.toml`` (``make sim BENCH=name``) at the corner given.
 
 Cases T1 to T8 come from a reading of the whole column after its first
 landing, with its sign-off run on a clean clone, and cases U1 to U6 from a
-reading of the column as it stood at commit bf4bf13.
+reading of the column as it stood at commit bf4bf13. Case V1 comes from a power
+run on the routed control.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +271,10 @@ reading of the column as it stood at commit bf4bf13.
      - The CI runs named in the design notes, sections 4.2 and 4.7, with
        the worker minutes of each bench; open in the pending list while
        above 30 minutes.
+   * - V1
+     - The power deck held no clock tree; with the routed control, active
+       power was 73.42 uW.
+     - high
+     - Four kit clock gates, a tree of sg13g2_buf_1, and the routed netlist
+       in the power and leakage decks (design notes, section 8).
+     - ``power`` at tt, row ``active_power``.

@@ -1374,9 +1374,9 @@ iteration against 4.2 ms in 4.2.
    18 in all, take every CLK edge. The kit's Liberty gives sg13g2_dfrbpq_1
    about 32 fJ of internal clock energy a cycle at typical, 0.26 uW at
    8 MHz, which accounts for the 3.1 uW. A clock gate on the accumulator's
-   thirteen flip-flops, opened by the mode, would take back about 3.3 uW;
-   it was not built in this change, and the item stands in
-   ``signoff/pending``.
+   thirteen flip-flops, opened by the mode, would take back about 3.3 uW.
+   The clock gates of section 8.2 have since taken these flip-flops off
+   the free-running clock.
 
 7.7 Cost of the sign-off
    The CI run of commit 57b438b on a clean clone (``bash .ci/run`` with an
@@ -1546,3 +1546,56 @@ unless another command is named.
    same codes and 36.352 uW. Every deck with the logic as kit cells
    (power and leakage) now runs with cshunt, and the power deck falls back
    to the 0.5 ns step.
+
+8.4 Cost of the sign-off with the routed control
+   The first CI run with the gated control, of commit 94720d1 on
+   2026-12-27, stopped the power deck at the runner's default time-out of
+   60 minutes while it ran beside the other benches, so the power bench
+   now gives its deck 95 minutes (commit 2b5016e). The CI run of commit
+   2b5016e on a clean clone (``bash .ci/run`` with an empty HOME, CI set
+   and a read-only copy of the shared folder beside it, 8 cores,
+   2026-12-28) exited 0 after 3632 s of wall time, 3148 s of it in the rows
+   of ``signoff/revmac.toml`` and 290 s in its four planted faults, with
+   SIGNOFF OPEN for ``signoff/revmac.toml`` (only the noise row failing)
+   and SIGNOFF PASS for ``signoff/revmac_array.toml``. Its power deck
+   completed at the 1 ns step with codes 12, 14 and 16 and 36.255 uW; the
+   leakage deck gave 0.7709 uA and no word line or weight disturbed, and
+   the flow 0.2044 and 0.1051 ns. The flow now runs in ``make all``, where
+   it took about 110 s of wall time (the times of the first build file
+   and of the routed netlist), and the flow bench only reads its reports.
+   The table gives each bench's worker minutes from
+   ``tools/bench_minutes.py`` beside the run of section 7.7.
+
+   ==========  =====  ==================  ==================
+   Bench       Runs   Minutes, 57b438b    Minutes, 2b5016e
+   ==========  =====  ==================  ==================
+   column      25     608.6               276.8
+   power       1      41.5                40.9
+   offset      30     62.1                27.2
+   model       5      63.9                25.1
+   standby     5      33.7                13.9
+   leakage     1      12.2                9.6
+   floating    25     21.4                7.7
+   transfer    5      14.4                5.9
+   loopgain    5      6.2                 2.8
+   noise       5      6.1                 2.6
+   settling    20     6.5                 2.5
+   wake        1      4.7                 1.8
+   startup     5      0.8                 0.3
+   logic       1      0.7                 0.3
+   flow        1      5.5                 0.0
+   reset       1      0.0                 0.0
+   all         136    888.5               417.7
+   ==========  =====  ==================  ==================
+
+   The benches that this change left alone took 2.2 to 2.8 times fewer
+   minutes here (offset 2.28, transfer 2.44, noise 2.35, floating 2.78), so
+   this machine was about 2.4 times faster than that of the run of commit
+   57b438b. Scaled by that factor, the power deck costs about 2.4 times
+   its earlier minutes (40.9 against about 17) and the leakage deck about
+   1.9 times (9.6 against about 5.1), for the routed control's 7048
+   transistors and 2.26 pF of wire load against 5792 transistors and no
+   wire. This is an estimate; commit 57b438b was not run on this machine.
+   The sign-off time stays in ``signoff/pending``: 60.5 minutes is twice
+   the specification's aim, and a machine twice as slow would be over
+   CI's limit of 120.

@@ -25,7 +25,11 @@ powers down with its weights kept.
 Each analog block is one hand-written SPICE subcircuit in `cells/`.
 `cells/revmac_analog.spice` wires them with the kit-cell switch drivers, the
 always-on isolation gates, the wake synchroniser and the PMOS header of the
-logic rail. The SAR control is `rtl/revmac_ctrl.sv`. The array is drawn by
+logic rail. The SAR control is `rtl/revmac_ctrl.sv`, whose registers take
+CLK through four kit clock gates, each opened only in the cycles where its
+group loads. The benches that run the control as kit cells take the netlist
+that the OpenROAD flow routes, with its clock tree and the wire load of
+every net. The array is drawn by
 `layout/revmac_array.py`, a gdstk script that places the kit's own device
 PCells, and every bench that holds the array simulates its capacitance
 extraction.
@@ -42,9 +46,8 @@ with its limit, its worst figure over the corners that the row names, that
 corner, and the view: the schematic with the array extracted from its
 layout (extracted), the schematic alone where the bench holds no array, the
 real-number model, the RTL or the flow. Every figure comes from one run,
-`bash .ci/run` on a clean clone of commit 57b438b (2026-12-26), which took
-125.7 minutes (7543 s) on 8 cores of a machine about 2.7 times slower than
-that of the earlier runs and ended in SIGNOFF OPEN for
+`bash .ci/run` on a clean clone of commit 2b5016e (2026-12-28), which took
+60.5 minutes (3632 s) on 8 cores and ended in SIGNOFF OPEN for
 `signoff/revmac.toml`, with only the noise row failing, and SIGNOFF PASS
 for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
 5, gives the least, typical and greatest value of each.
@@ -60,9 +63,9 @@ for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
 | Power-down release to the first correct code (wake) | 3 us | 1.375 us | ss_1p08V_m40C | extracted |
 | Wake-up (wake_stretch, stretch) | 1.5 us | 1.375 us | ss_1p08V_m40C | extracted |
 | Bias within 5 percent after release or a supply ramp (startup) | 1 us | 0.212 us | ss_1p08V_m40C | schematic |
-| Power-down current, weights held (pd_current) | 1 uA | 0.773 uA | ff_1p32V_85C | extracted |
+| Power-down current, weights held (pd_current) | 1 uA | 0.771 uA | ff_1p32V_85C | extracted, routed control with wire load |
 | Weight bits read back wrongly after power-down (weights) | 0 | 0 | all five | extracted |
-| Active power at one operation a microsecond (active_power) | 50 uW | 45.6 uW | tt_1p20V_27C | extracted, logic as kit cells |
+| Active power at one operation a microsecond (active_power) | 50 uW | 36.3 uW | tt_1p20V_27C | extracted, routed control with wire load |
 | Untrimmed offset over half the trim range, 3 sigma of 30 samples (trim_range) | within -0.75 and 0.75 | -0.391 and 0.252 | tt_1p20V_27C | schematic |
 | Model against the transistor transfer (model, model_typical) | 0.2 step | 0.012 step | fs_1p08V_85C | model and extracted |
 | Failed checks of the control's bench (logic_bench) | 0 | 0 | none | RTL and model |
@@ -72,7 +75,7 @@ for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
 | SUM error of a 4-bit MAC at levels 16, 1, 15, 0 (multibit_transistors, own) | 0 | 0 (162) | tt_1p20V_27C, ss_1p08V_m40C | extracted, control in d_cosim |
 | Unknown outputs after reset (reset_test) | 0 | 0 | none | RTL |
 | Violations of the routed control (flow_violations) | 0 | 0 | none | flow |
-| Worst slack, 5 percent derate (slack_slow, slack_fast) | 0 ns or more | 0.097 ns | fast Liberty corner | flow |
+| Worst slack, 5 percent derate (slack_slow, slack_fast) | 0 ns or more | 0.105 ns | fast Liberty corner | flow |
 | Switching point after the level-8 offset (threshold_error, own) | 0.13 LSB | 0.106 LSB | ss_1p08V_m40C | schematic |
 | Lowest LINE at level 16 (line_above_ground, own) | 0.05 V or more | 0.112 V | fs_1p08V_85C | extracted |
 | Highest OUT at level 16 (out_below_vdd, own) | 0.95 V | 0.876 V | ff_1p32V_85C | extracted |
@@ -81,7 +84,7 @@ for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
 | Plate distance from VREF at the next sample, 3 sigma of 20 samples (plate_hold, own) | 1 mV | 0.157 mV | ss_1p08V_m40C | extracted |
 | Settling of OUT at the P sample, level 16, 3 sigma of 20 samples (settling, own) | 0.05 LSB | 0.011 LSB | ss_1p08V_m40C | extracted |
 | Change of VCM or VCMP between the first N and P samples after READY (wake_drift, own) | 1 mV | 0.270 mV | ss_1p08V_m40C | extracted |
-| Word lines or weights disturbed at wake-up (wake_isolation, own) | 0 | 0 | ff_1p32V_85C | extracted, logic as kit cells |
+| Word lines or weights disturbed at wake-up (wake_isolation, own) | 0 | 0 | ff_1p32V_85C | extracted, routed control with wire load |
 | Noise at the decision, rms, estimate from .noise (noise, own) | 0.027 LSB | 0.0516 LSB, missed | ff_1p32V_85C | extracted |
 | Charge step of a row against Cf/16 (revmac_array row_step, own) | 0.02 step | 0.0019 step | ff_1p32V_85C | extracted |
 | DRC errors and LVS of the drawn array (revmac_array) | 0, match | 0, match | | layout |
@@ -91,9 +94,8 @@ The four planted faults of `signoff/revmac.toml` and the layout fault of
 the array were caught in the same run. Rows that are not met stand in
 `signoff/pending`, which CI prints: the noise row at every corner, which
 three recorded attempts did not bring within its 0.027 LSB rms (design
-notes, section 6.6), the sign-off time against its aim of 30 minutes
-(section 4.7), and the clock power of the multi-bit accumulator in
-single-bit operation (section 7.6). The crossing runs, outside CI, are in the document "Revmac
+notes, section 6.6), and the sign-off time against its aim of 30 minutes
+(sections 4.7 and 8.4). The crossing runs, outside CI, are in the document "Revmac
 crossing runs".
 
 ## 3 Use
@@ -113,14 +115,16 @@ make check
 ```
 
 Both need the IHP SG13G2 kit under `$PDK_ROOT` (the folder that holds
-`ihp-sg13g2`), and `make check` and `make flow` need the
-OpenROAD-flow-scripts flow folder in `$FLOW_HOME`. make stops with a message
-naming the variable when either does not hold them.
+`ihp-sg13g2`) and the OpenROAD-flow-scripts flow folder in `$FLOW_HOME`,
+because the build routes the control. make stops with a message naming the
+variable when either does not hold them.
 
 `make sim BENCH=name CORNER=corner` runs one bench at one corner, `make
 layout` draws the array into `build/layout/`, `make rules` measures its two
 kit rules, `make crossings` runs the crossing corners (outside CI), `make
-flow` takes the control through the OpenROAD flow, `make plots` redraws the
+logic` takes the control through the OpenROAD flow on every core and writes
+its kit-cell netlist into `build/logic/`, `make flow` prints the routed
+control's violations and slack, `make plots` redraws the
 datasheet's plots from the last sign-off run, and `make tables` rebuilds the
 gm/ID tables in `tables/` from ngspice.
 
