@@ -137,7 +137,7 @@ BENCH=name CORNER=corner`` repeats one figure.
      - 0 in every sample
      - schematic, extracted array
      - ss
-   * - Charge-amplifier INL against the endpoint line (transfer)
+   * - Charge-amplifier INL against the endpoint line (transfer deck: CDAC P tracking, levels in rising order, no conversion)
      - 0.1 step at tt, 0.25 step
      - 0.0022 step (tt)
      - 0.0022 step
@@ -277,7 +277,7 @@ BENCH=name CORNER=corner`` repeats one figure.
      - 0.204 ns (slow)
      - OpenROAD flow
      - none
-   * - Worst switching point of the CDAC and comparator after the level-8 offset (model, own row)
+   * - Worst switching point of the CDAC and comparator after the level-8 offset (threshold deck of the model bench, no conversion before, own row)
      - 0.13 LSB
      - 0.027 LSB (ff, fs)
      - 0.039 LSB
@@ -354,6 +354,10 @@ BENCH=name CORNER=corner`` repeats one figure.
      - 
      - layout
      - 
+
+In back-to-back operation the step of a level and the switching points also
+depend on the code of the operation before, which these figures do not
+include.
 
 The threshold error comes from the threshold deck, which runs inside the
 model bench. The parts of the noise at the decision are given in section 12.

@@ -56,8 +56,8 @@ for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
 |---|---|---|---|---|
 | Levels of 0 to 16 decoded wrongly after trim (decode, decode_typical) | 0 | 0 | all five | extracted |
 | Levels decoded wrongly in 20 trimmed mismatch samples (decode_mismatch, stretch) | 0 | 0 in every sample | ss_1p08V_m40C | extracted |
-| Charge-amplifier INL (inl_typical) | 0.1 step | 0.0022 step | tt_1p20V_27C | extracted |
-| Charge-amplifier INL (inl) | 0.25 step | 0.0123 step | fs_1p08V_85C | extracted |
+| Charge-amplifier INL, transfer deck: CDAC P tracking, levels in rising order, no conversion (inl_typical) | 0.1 step | 0.0022 step | tt_1p20V_27C | extracted |
+| Charge-amplifier INL, transfer deck: CDAC P tracking, levels in rising order, no conversion (inl) | 0.25 step | 0.0123 step | fs_1p08V_85C | extracted |
 | Full-scale output step (full_scale) | 0.5 V or more | 0.549 V | ss_1p08V_m40C | extracted |
 | Tian phase margin, compute phase (phase_margin) | 55 deg or more | 75.4 deg | ff_1p32V_85C | extracted |
 | Power-down release to the first correct code (wake) | 3 us | 1.375 us | ss_1p08V_m40C | extracted |
@@ -76,7 +76,7 @@ for `signoff/revmac_array.toml`. The document "Revmac datasheet", section
 | Unknown outputs after reset (reset_test) | 0 | 0 | none | RTL |
 | Violations of the routed control (flow_violations) | 0 | 0 | none | flow |
 | Worst slack, 5 percent derate (slack_slow, slack_fast) | 0 ns or more | 0.105 ns | fast Liberty corner | flow |
-| Switching point after the level-8 offset (threshold_error, own) | 0.13 LSB | 0.106 LSB | ss_1p08V_m40C | schematic |
+| Switching point after the level-8 offset, threshold deck, no conversion before (threshold_error, own) | 0.13 LSB | 0.106 LSB | ss_1p08V_m40C | schematic |
 | Lowest LINE at level 16 (line_above_ground, own) | 0.05 V or more | 0.112 V | fs_1p08V_85C | extracted |
 | Highest OUT at level 16 (out_below_vdd, own) | 0.95 V | 0.876 V | ff_1p32V_85C | extracted |
 | Lowest OUT at level 16 (out_above_ground, own) | 0.05 V or more | 0.217 V | fs_1p08V_85C | extracted |
