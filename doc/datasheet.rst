@@ -403,8 +403,9 @@ precharge change.
 
 The control's registers take CLK through four kit clock gates, each opened
 only in the cycles where its group loads, and its clock tree is built of
-the kit's smallest buffers. The table gives the groups and the share of
-CLK edges that each passes in back-to-back single-bit operations.
+the kit's smallest buffers. The table gives the groups and, read from the
+enable of each gate in the RTL, the share of CLK edges that it passes in
+back-to-back single-bit operations with no weight access.
 
 ========  ==========  ==========================================  ===========
 Group     Registers   Contents                                    Edges taken

@@ -1591,11 +1591,17 @@ unless another command is named.
    The benches that this change left alone took 2.2 to 2.8 times fewer
    minutes here (offset 2.28, transfer 2.44, noise 2.35, floating 2.78), so
    this machine was about 2.4 times faster than that of the run of commit
-   57b438b. Scaled by that factor, the power deck costs about 2.4 times
-   its earlier minutes (40.9 against about 17) and the leakage deck about
-   1.9 times (9.6 against about 5.1), for the routed control's 7048
-   transistors and 2.26 pF of wire load against 5792 transistors and no
-   wire. This is an estimate; commit 57b438b was not run on this machine.
+   57b438b. The power and leakage decks were then run side by side on
+   this machine, four runs at once on 8 cores (``signoff sim
+   signoff/revmac.toml BENCH --corner CORNER --samples 0`` under
+   ``/usr/bin/time``, 2026-12-28), on clean clones of commit 1e14c82, whose
+   circuits and benches are those of 57b438b, and of commit f54fc8e, whose
+   are those of 2b5016e. The power deck at tt_1p20V_27C took 20.5 minutes
+   of wall time (1233 s of user time, 45.576 uW) against 41.3 minutes
+   (2477 s, 36.255 uW), 2.0 times, and the leakage deck at ff_1p32V_85C
+   5.0 minutes (302 s, 0.7725 uA) against 9.2 minutes (548 s, 0.7709 uA),
+   1.8 times, for the routed control's 7048 transistors and 2.26 pF of
+   wire load against 5792 transistors and no wire.
    The sign-off time stays in ``signoff/pending``: 60.5 minutes is twice
    the specification's aim, and a machine twice as slow would be over
    CI's limit of 120.
